@@ -1,0 +1,47 @@
+LNA supply power after power-down release, high-gain range
+
+.include netlist/lna_top.spice
+
+* supply through the package, PD asserted through the ramp
+vsup vbat 0 pwl(0 0 1n {vdd})
+lpkg vbat vpkg 1n
+rpkg vpkg vdd 1
+iref 0 iref 100u
+vgain gain_drive 0 pwl(0 0 1n {vdd})
+rgain gain_drive gain 1k
+vpd pd_drive 0 pwl(0 0 1n {vdd} 20n {vdd} 20.2n 0)
+rpd pd_drive pd 1k
+
+xdut rfin rfout iref gain pd vdd 0 lna_top
+
+rsrc rfin 0 50
+cpin rfin 0 30f
+rload rfout 0 50
+cpout rfout 0 30f
+
+.control
+save vbat vdd iref vsup#branch l.xdut.xls1.lcoil#branch l.xdut.xls2.lcoil#branch l.xdut.xld1.lcoil#branch l.xdut.xld2.lcoil#branch
+tran 20p 120n
+meas tran idd_pd avg vsup#branch from=15n to=19n
+meas tran idd avg vsup#branch from=100n to=120n
+meas tran vsupply avg v(vbat) from=100n to=120n
+meas tran iref_pd avg v(iref) from=15n to=19n
+meas tran iref_on avg v(iref) from=100n to=120n
+meas tran cg avg l.xdut.xls1.lcoil#branch from=100n to=120n
+meas tran cs avg l.xdut.xls2.lcoil#branch from=100n to=120n
+let supply_mw = -1e3*vsupply*idd
+let i_total_ma = -1e3*idd
+let i_cg_ma = 1e3*cg
+let i_cs_ma = 1e3*cs
+let i_other_ma = i_total_ma - i_cg_ma - i_cs_ma
+let pd_supply_ua = -1e6*idd_pd
+echo "supply_mw = $&supply_mw"
+echo "i_total_ma = $&i_total_ma"
+echo "i_cg_ma = $&i_cg_ma"
+echo "i_cs_ma = $&i_cs_ma"
+echo "i_sf_bias_ma = $&i_other_ma"
+echo "v_iref = $&iref_on"
+echo "v_iref_pd = $&iref_pd"
+echo "pd_supply_ua = $&pd_supply_ua"
+.endc
+.end

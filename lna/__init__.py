@@ -1,0 +1,1 @@
+"""Measurements on the LNA testbench results."""

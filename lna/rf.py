@@ -1,0 +1,158 @@
+"""Two-port and noise figures of merit for the LNA testbenches."""
+
+import numpy as np
+
+# Band and limits
+BAND_LOW_HZ = 3.1e9
+BAND_HIGH_HZ = 8.0e9
+STEP_FREQUENCY_HZ = 6.0e9
+GAIN_THRESHOLD_DB = 10.0
+
+# Simulated grids are written as floats, so grid points are matched within this window
+FREQUENCY_TOLERANCE_HZ = 1e3
+
+# Noise reference
+SOURCE_RESISTANCE = 50.0
+REFERENCE_TEMPERATURE = 290.0
+BOLTZMANN = 1.380649e-23
+
+
+class MeasurementError(Exception):
+    """Raised when an input is missing or garbled, or a figure cannot be computed."""
+
+
+def db20(values):
+    with np.errstate(divide="ignore"):
+        return 20.0 * np.log10(np.abs(values))
+
+
+def delta(s):
+    s = np.asarray(s)
+    return s[..., 0, 0] * s[..., 1, 1] - s[..., 0, 1] * s[..., 1, 0]
+
+
+def rollett_k(s):
+    s = np.asarray(s)
+    numerator = (1.0 - np.abs(s[..., 0, 0]) ** 2 - np.abs(s[..., 1, 1]) ** 2
+                 + np.abs(delta(s)) ** 2)
+    denominator = 2.0 * np.abs(s[..., 0, 1] * s[..., 1, 0])
+
+    # A unilateral point (S12 S21 = 0) gives an infinite K, which is a valid answer
+    with np.errstate(divide="ignore", invalid="ignore"):
+        k = numerator / denominator
+    if np.any(np.isnan(k)):
+        raise MeasurementError("Rollett K is undefined where S11, S22 and S12 S21 all vanish")
+    return k
+
+
+def noise_figure_db(inoise, rs=SOURCE_RESISTANCE, t0=REFERENCE_TEMPERATURE):
+    """Noise figure from the input-referred noise voltage of a noiseless source resistor.
+
+    inoise is the spectral density in V/sqrt(Hz) at the source EMF. The source's own
+    noise is taken at t0 whatever temperature the circuit was simulated at.
+    """
+    inoise = np.asarray(inoise, dtype=float)
+    if not np.all(np.isfinite(inoise)) or np.any(inoise < 0):
+        raise MeasurementError("input noise must be finite and not negative")
+    factor = 1.0 + inoise ** 2 / (4.0 * BOLTZMANN * t0 * rs)
+    return 10.0 * np.log10(factor)
+
+
+def _check_grid(freq, values):
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if freq.ndim != 1 or freq.shape != values.shape or freq.size == 0:
+        raise MeasurementError("frequency and value arrays must be one-dimensional and of equal length")
+    if freq.size > 1 and np.any(np.diff(freq) <= 0):
+        raise MeasurementError("frequencies must be strictly increasing")
+    return freq, values
+
+
+def value_at(freq, values, target, tolerance=FREQUENCY_TOLERANCE_HZ):
+    """Value at target, interpolated linearly between grid points."""
+    freq, values = _check_grid(freq, values)
+    if target < freq[0] - tolerance or target > freq[-1] + tolerance:
+        raise MeasurementError(
+            f"{target / 1e9:g} GHz lies outside the data ({freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz)")
+    return float(np.interp(target, freq, values))
+
+
+def band_slice(freq, values, low=BAND_LOW_HZ, high=BAND_HIGH_HZ, tolerance=FREQUENCY_TOLERANCE_HZ):
+    """Grid points from low to high inclusive, with interpolated end points where the grid has none."""
+    freq, values = _check_grid(freq, values)
+    inside = (freq >= low - tolerance) & (freq <= high + tolerance)
+    if not np.any(inside):
+        raise MeasurementError(f"no frequency inside {low / 1e9:g} to {high / 1e9:g} GHz")
+    if freq[0] > low + tolerance or freq[-1] < high - tolerance:
+        raise MeasurementError(
+            f"data ({freq[0] / 1e9:g} to {freq[-1] / 1e9:g} GHz) do not cover "
+            f"{low / 1e9:g} to {high / 1e9:g} GHz")
+
+    band_freq = freq[inside]
+    band_values = values[inside]
+    if band_freq[0] > low + tolerance:
+        band_freq = np.insert(band_freq, 0, low)
+        band_values = np.insert(band_values, 0, np.interp(low, freq, values))
+    if band_freq[-1] < high - tolerance:
+        band_freq = np.append(band_freq, high)
+        band_values = np.append(band_values, np.interp(high, freq, values))
+    return band_freq, band_values
+
+
+def worst(freq, values, pick, low=BAND_LOW_HZ, high=BAND_HIGH_HZ, tolerance=FREQUENCY_TOLERANCE_HZ):
+    """Smallest (pick="min") or largest (pick="max") value over the band, and its frequency."""
+    if pick not in ("min", "max"):
+        raise ValueError(f"pick must be 'min' or 'max', not {pick!r}")
+    band_freq, band_values = band_slice(freq, values, low, high, tolerance)
+    if np.any(np.isnan(band_values)):
+        raise MeasurementError("values in the band contain NaN")
+    index = int(np.argmin(band_values) if pick == "min" else np.argmax(band_values))
+    return float(band_values[index]), float(band_freq[index])
+
+
+def _crossing(f1, v1, f2, v2, threshold):
+    return f1 + (threshold - v1) * (f2 - f1) / (v2 - v1)
+
+
+def band_edges(freq, gain_db, threshold=GAIN_THRESHOLD_DB, low=None, high=None,
+               tolerance=FREQUENCY_TOLERANCE_HZ):
+    """Edges of the region at or above threshold that contains the gain peak.
+
+    The peak is looked for between low and high (the whole curve if not given).
+    Crossings are interpolated linearly in dB, and a region running off the data
+    ends at the first or last frequency. Returns None if the peak stays below threshold.
+    """
+    freq, gain_db = _check_grid(freq, gain_db)
+    if np.any(np.isnan(gain_db)):
+        raise MeasurementError("gain contains NaN")
+
+    search = np.ones(freq.size, dtype=bool)
+    if low is not None:
+        search &= freq >= low - tolerance
+    if high is not None:
+        search &= freq <= high + tolerance
+    if not np.any(search):
+        raise MeasurementError("no frequency in the range searched for the gain peak")
+
+    candidates = np.flatnonzero(search)
+    peak = int(candidates[np.argmax(gain_db[candidates])])
+    if gain_db[peak] < threshold:
+        return None
+
+    first = peak
+    while first > 0 and gain_db[first - 1] >= threshold:
+        first -= 1
+    last = peak
+    while last < freq.size - 1 and gain_db[last + 1] >= threshold:
+        last += 1
+
+    if first == 0:
+        edge_low = freq[0]
+    else:
+        edge_low = _crossing(freq[first - 1], gain_db[first - 1], freq[first], gain_db[first], threshold)
+    if last == freq.size - 1:
+        edge_high = freq[-1]
+    else:
+        edge_high = _crossing(freq[last], gain_db[last], freq[last + 1], gain_db[last + 1], threshold)
+    return float(edge_low), float(edge_high)
+

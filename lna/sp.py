@@ -1,0 +1,67 @@
+"""S-parameter figures of the high-gain (hg.s2p) and low-gain (lg.s2p) ranges."""
+
+import sys
+
+import numpy as np
+
+from . import cli
+from .readers import read_s2p
+from .rf import (BAND_HIGH_HZ, BAND_LOW_HZ, GAIN_THRESHOLD_DB, STEP_FREQUENCY_HZ,
+                 band_edges, db20, delta, rollett_k, value_at, worst)
+
+
+def measure(directory):
+    freq_high, s_high = read_s2p(directory / "hg.s2p")
+    freq_low, s_low = read_s2p(directory / "lg.s2p")
+
+    s21_high = db20(s_high[:, 1, 0])
+    s21_low = db20(s_low[:, 1, 0])
+    s11_high = db20(s_high[:, 0, 0])
+    s11_low = db20(s_low[:, 0, 0])
+
+    # Band figures
+    s21_high_min, _ = worst(freq_high, s21_high, "min")
+    s21_high_max, _ = worst(freq_high, s21_high, "max")
+    s11_high_max, _ = worst(freq_high, s11_high, "max")
+    s11_low_max, _ = worst(freq_low, s11_low, "max")
+
+    # Gain step
+    s21_high_step = value_at(freq_high, s21_high, STEP_FREQUENCY_HZ)
+    s21_low_step = value_at(freq_low, s21_low, STEP_FREQUENCY_HZ)
+
+    # Stability over the whole sweep
+    k_high = float(np.min(rollett_k(s_high)))
+    k_low = float(np.min(rollett_k(s_low)))
+    delta_high = float(np.max(np.abs(delta(s_high))))
+    delta_low = float(np.max(np.abs(delta(s_low))))
+
+    edges = band_edges(freq_high, s21_high, GAIN_THRESHOLD_DB, low=BAND_LOW_HZ, high=BAND_HIGH_HZ)
+
+    lines = [
+        cli.figure("s21_hg_min_db", s21_high_min),
+        cli.figure("s21_hg_max_db", s21_high_max),
+        cli.figure("s21_hg_6g_db", s21_high_step),
+        cli.figure("s21_lg_6g_db", s21_low_step),
+        cli.figure("step_6g_db", s21_high_step - s21_low_step),
+        cli.figure("s11_hg_max_db", s11_high_max),
+        cli.figure("s11_lg_max_db", s11_low_max),
+        cli.figure("k_hg_min", k_high),
+        cli.figure("k_lg_min", k_low),
+        cli.figure("delta_hg_max", delta_high),
+        cli.figure("delta_lg_max", delta_low),
+    ]
+    if edges is None:
+        lines.append(f"note: high-gain S21 never reaches {GAIN_THRESHOLD_DB:g} dB in "
+                     f"{BAND_LOW_HZ / 1e9:g} to {BAND_HIGH_HZ / 1e9:g} GHz, no band edges")
+    else:
+        lines.append(cli.figure("band_low_ghz", edges[0] / 1e9))
+        lines.append(cli.figure("band_high_ghz", edges[1] / 1e9))
+    return lines
+
+
+def main(argv=None):
+    return cli.main("lna.sp", __doc__, measure, argv)
+
+
+if __name__ == "__main__":
+    sys.exit(main())

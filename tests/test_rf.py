@@ -1,0 +1,237 @@
+import shutil
+
+import numpy as np
+import pytest
+
+from lna.readers import read_s2p
+from lna.rf import MeasurementError, band_edges, db20, delta, rollett_k, value_at, worst
+
+GHZ = 1e9
+
+
+# Known two-ports
+
+def test_matched_attenuator(cases):
+    freq, s = read_s2p(cases / "attenuator_6db.s2p")
+
+    # S21 = 0.5, S11 = S22 = 0: |delta| = 0.5^2, K = (1 + 0.25^2) / (2 * 0.25)
+    assert freq == pytest.approx([1 * GHZ, 6 * GHZ, 10 * GHZ])
+    assert db20(s[:, 1, 0]) == pytest.approx(-6.0206, abs=1e-4)
+    assert np.abs(delta(s)) == pytest.approx(0.25, abs=1e-9)
+    assert rollett_k(s) == pytest.approx(2.125, abs=1e-9)
+
+
+def test_potentially_unstable_two_port(cases):
+    _, s = read_s2p(cases / "unstable.s2p")
+
+    # delta = 0.8j * 0.5j - 0.1 * 4 = -0.8
+    # K = (1 - 0.64 - 0.25 + 0.64) / (2 * 0.4) = 0.9375
+    assert delta(s) == pytest.approx(-0.8 + 0j, abs=1e-9)
+    assert rollett_k(s) == pytest.approx(0.9375, abs=1e-9)
+    assert db20(s[:, 1, 0]) == pytest.approx(12.0412, abs=1e-4)
+
+
+def test_lossless_series_inductor(cases):
+    _, s = read_s2p(cases / "series_inductor.s2p")
+
+    # |S21|^2 = 0.8, 0.5, 0.2 at X = 50, 100, 200 ohm
+    assert np.abs(delta(s)) == pytest.approx(1.0, abs=1e-9)
+    assert rollett_k(s) == pytest.approx(1.0, abs=1e-9)
+    assert db20(s[:, 1, 0]) == pytest.approx([-0.9691, -3.0103, -6.9897], abs=1e-4)
+
+
+def test_ngspice_attenuator_file(cases, run_ngspice, tmp_path):
+    run_ngspice((cases / "attenuator_sp.cir").read_text(), tmp_path)
+    freq, s = read_s2p(tmp_path / "hg.s2p")
+
+    assert freq.size == 300
+    assert freq[0] == pytest.approx(0.1 * GHZ)
+    assert freq[-1] == pytest.approx(30 * GHZ)
+    assert db20(s[:, 1, 0]) == pytest.approx(-6.0206, abs=1e-4)
+    assert np.abs(delta(s)) == pytest.approx(0.25, abs=1e-6)
+    assert rollett_k(s) == pytest.approx(2.125, abs=1e-6)
+
+
+# Worst pick
+
+GRID = np.array([2.0, 3.1, 4.0, 5.0, 6.0, 7.0, 8.0, 9.0]) * GHZ
+
+
+@pytest.mark.parametrize("values, pick, expected", [
+    ([-9, 1, 2, 3, 4, 5, 6, -9], "min", (1, 3.1 * GHZ)),
+    ([-9, 6, 5, 4, 3, 2, 1, -9], "min", (1, 8.0 * GHZ)),
+    ([99, 6, 5, 4, 3, 2, 1, 99], "max", (6, 3.1 * GHZ)),
+    ([99, 1, 2, 3, 4, 5, 6, 99], "max", (6, 8.0 * GHZ)),
+])
+def test_worst_at_band_ends(values, pick, expected):
+    value, where = worst(GRID, np.array(values, dtype=float), pick)
+    assert value == expected[0]
+    assert where == pytest.approx(expected[1])
+
+
+def test_worst_matches_grid_within_tolerance():
+    freq = np.array([3.1 * GHZ - 10.0, 5 * GHZ, 8.0 * GHZ + 10.0])
+    assert worst(freq, np.array([4.0, 2.0, 3.0]), "max") == (4.0, pytest.approx(3.1 * GHZ - 10.0))
+
+
+def test_worst_interpolates_band_ends_off_grid():
+    freq = np.array([3.0, 5.0, 9.0]) * GHZ
+    values = np.array([0.0, 2.0, 6.0])
+
+    # One unit per GHz on both segments: 0.1 at 3.1 GHz and 5 at 8 GHz
+    assert worst(freq, values, "min") == (pytest.approx(0.1), pytest.approx(3.1 * GHZ))
+    assert worst(freq, values, "max") == (pytest.approx(5.0), pytest.approx(8.0 * GHZ))
+
+
+def test_worst_needs_points_inside_band():
+    with pytest.raises(MeasurementError, match="no frequency inside"):
+        worst(np.array([1.0, 10.0]) * GHZ, np.array([1.0, 2.0]), "min")
+
+
+def test_worst_needs_whole_band():
+    with pytest.raises(MeasurementError, match="do not cover"):
+        worst(np.array([4.0, 5.0, 9.0]) * GHZ, np.array([1.0, 2.0, 3.0]), "min")
+
+
+def test_value_at_interpolates():
+    freq = np.array([5.5, 6.5]) * GHZ
+    assert value_at(freq, np.array([15.5, 16.5]), 6 * GHZ) == pytest.approx(16.0)
+    with pytest.raises(MeasurementError):
+        value_at(freq, np.array([15.5, 16.5]), 7 * GHZ)
+
+
+# Band edges
+
+def parabola(freq):
+    return 16.0 - (freq / GHZ - 6.0) ** 2
+
+
+def test_band_edges_of_parabola():
+    freq = np.round(np.arange(1, 301) * 0.1, 1) * GHZ
+    edges = band_edges(freq, parabola(freq), 10.0)
+
+    # Crossings at 6 -+ sqrt(6) GHz fall between 3.5 / 3.6 and 8.4 / 8.5 GHz,
+    # where the curve is 9.75 / 10.24 dB, so the interpolated edges are 3.5 + 0.1 * 0.25 / 0.49
+    # and 8.5 - 0.1 * 0.25 / 0.49
+    assert edges == pytest.approx((3.551020 * GHZ, 8.448980 * GHZ), abs=1e3)
+
+
+def test_band_edges_keep_region_of_band_peak():
+    freq = np.round(np.arange(1, 301) * 0.1, 1) * GHZ
+    gain = parabola(freq)
+    gain[freq > 20 * GHZ] = 30.0
+
+    edges = band_edges(freq, gain, 10.0, low=3.1 * GHZ, high=8.0 * GHZ)
+    assert edges == pytest.approx((3.551020 * GHZ, 8.448980 * GHZ), abs=1e3)
+
+
+def test_band_edges_run_to_ends_of_file():
+    freq = np.array([1.0, 2.0, 3.0, 4.0]) * GHZ
+    assert band_edges(freq, np.array([8.0, 12.0, 14.0, 11.0]), 10.0) == pytest.approx((1.5 * GHZ, 4.0 * GHZ))
+    assert band_edges(freq, np.array([12.0, 14.0, 11.0, 9.0]), 10.0) == pytest.approx((1.0 * GHZ, 3.5 * GHZ))
+
+
+def test_band_edges_never_reached():
+    freq = np.round(np.arange(1, 301) * 0.1, 1) * GHZ
+    assert band_edges(freq, parabola(freq) - 6.5, 10.0) is None
+
+
+# Garbled input
+
+@pytest.mark.parametrize("row", [
+    "2e9 0 0 0.5 0 0.5 0 0 0 0",
+    "2e9 0 0 0.5 abc 0.5 0 0 0",
+    "2e9 0 0 0.5 nan 0.5 0 0 0",
+    "2e9 0 0 0.5",
+])
+def test_bad_rows_raise(tmp_path, row):
+    path = tmp_path / "bad.s2p"
+    path.write_text(f"# Hz S RI R 50\n1e9 0 0 0.5 0 0.5 0 0 0\n{row}\n3e9 0 0 0.5 0 0.5 0 0 0\n")
+    with pytest.raises(MeasurementError):
+        read_s2p(path)
+
+
+def test_one_port_file_raises(tmp_path):
+    path = tmp_path / "one.s2p"
+    path.write_text("# Hz S RI R 50\n1e9 0.1 0\n2e9 0.1 0\n")
+    with pytest.raises(MeasurementError):
+        read_s2p(path)
+
+
+def test_garbled_file_raises(cases):
+    with pytest.raises(MeasurementError, match="line 7"):
+        read_s2p(cases / "garbled.s2p")
+
+
+def test_missing_file_raises(tmp_path):
+    with pytest.raises(MeasurementError, match="not found"):
+        read_s2p(tmp_path / "hg.s2p")
+
+
+# Command line
+
+EXPECTED = {
+    "s21_hg_min_db": 12.0,
+    "s21_hg_max_db": 16.5,
+    "s21_hg_6g_db": 16.0,
+    "s21_lg_6g_db": 5.5,
+    "step_6g_db": 10.5,
+    "s11_hg_max_db": -8.0,
+    "s11_lg_max_db": -7.5,
+
+    # Smallest K of both files at the 6.5 GHz peak, largest |delta| out of band
+    # (10 GHz high gain, 1 GHz low gain)
+    "k_hg_min": 7.1582,
+    "k_lg_min": 24.2408,
+    "delta_hg_max": 0.06165,
+    "delta_lg_max": 0.07442,
+
+    # 2 + 1.1 * (10 - 8) / (12 - 8) and 8 + (13 - 10) / (13 - 9)
+    "band_low_ghz": 2.55,
+    "band_high_ghz": 8.75,
+}
+
+
+def test_sp_command(cases, run_module, figures):
+    result = run_module("lna.sp", cases / "two_port_gain")
+    assert result.returncode == 0, result.stderr
+    printed, notes = figures(result.stdout)
+    assert notes == []
+    assert printed.keys() == EXPECTED.keys()
+    for name, value in EXPECTED.items():
+        assert printed[name] == pytest.approx(value, abs=1e-4), name
+
+
+def test_sp_command_folder_defaults(cases, run_module):
+    folder = cases / "two_port_gain"
+    expected = run_module("lna.sp", folder).stdout
+
+    assert run_module("lna.sp", environment={"SIGNOFF_DIR": str(folder)}).stdout == expected
+    assert run_module("lna.sp", cwd=folder).stdout == expected
+
+
+def test_sp_command_without_band(cases, run_ngspice, run_module, figures, tmp_path):
+    run_ngspice((cases / "attenuator_sp.cir").read_text(), tmp_path)
+    result = run_module("lna.sp", tmp_path)
+    assert result.returncode == 0, result.stderr
+
+    printed, notes = figures(result.stdout)
+    assert printed["s21_hg_min_db"] == pytest.approx(-6.0206, abs=1e-4)
+    assert printed["step_6g_db"] == pytest.approx(0.0, abs=1e-4)
+    assert printed["k_lg_min"] == pytest.approx(2.125, abs=1e-4)
+    assert printed["delta_hg_max"] == pytest.approx(0.25, abs=1e-4)
+    assert "band_low_ghz" not in printed and "band_high_ghz" not in printed
+    assert len(notes) == 1 and "never reaches 10 dB" in notes[0]
+
+
+@pytest.mark.parametrize("broken", ["garbled", "missing"])
+def test_sp_command_fails_on_bad_input(cases, run_module, tmp_path, broken):
+    shutil.copy(cases / "two_port_gain" / "lg.s2p", tmp_path / "lg.s2p")
+    if broken == "garbled":
+        shutil.copy(cases / "garbled.s2p", tmp_path / "hg.s2p")
+
+    result = run_module("lna.sp", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert len(result.stderr.strip().splitlines()) == 1
+    assert "hg.s2p" in result.stderr
