@@ -14,7 +14,8 @@ rpd pd_drive pd 1k
 
 xdut rfin rfout iref gain pd vdd 0 lna_top
 
-rsrc rfin 0 50
+rsrc board 0 50
+cblock board rfin 100p
 cpin rfin 0 30f
 rload rfout 0 50
 cpout rfout 0 30f

@@ -18,9 +18,11 @@ rpd pd_drive pd 1k
 xdut rfin rfout iref gain pd vdd 0 lna_top
 
 * ports with their routing capacitance
+* The board AC-couples the antenna, so only Ls1 sets the CG bias.
+cblock board rfin 100p
 cpin rfin 0 30f
 cpout rfout 0 30f
-vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
+vport1 board 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
