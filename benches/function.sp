@@ -16,7 +16,7 @@ xdut rfin rfout iref gain pd vdd 0 lna_top
 
 * -40 dBm available from 50 ohm is 6.325 mV peak of EMF
 .param vsource=6.325m ftone=6e9
-vsrc src 0 sin(0 {vsource} {ftone})
+vsrc src 0 sin(0 {vsource} {ftone} 300n)
 rsrc src board 50
 cblock board rfin 100p
 cpin rfin 0 30f
@@ -29,11 +29,11 @@ bmix_q mix_q 0 v=v(rfout)*sin(2*3.14159265358979*{ftone}*time)
 
 .control
 save rfout mix_i mix_q vdd
-tran 2p 160n 0 2p
-meas tran settle_i integ v(mix_i) from=150n to=160n
-meas tran settle_q integ v(mix_q) from=150n to=160n
-meas tran early_i integ v(mix_i) from=140n to=150n
-meas tran early_q integ v(mix_q) from=140n to=150n
+tran 4p 350n
+meas tran settle_i integ v(mix_i) from=340n to=350n
+meas tran settle_q integ v(mix_q) from=340n to=350n
+meas tran early_i integ v(mix_i) from=330n to=340n
+meas tran early_q integ v(mix_q) from=330n to=340n
 let amplitude = 2/10n*sqrt(settle_i^2 + settle_q^2)
 let amplitude_early = 2/10n*sqrt(early_i^2 + early_q^2)
 let gain_hg_db = 20*log10(2*amplitude/6.325m)

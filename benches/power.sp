@@ -9,7 +9,7 @@ rpkg vpkg vdd 1
 iref 0 iref 100u
 vgain gain_drive 0 pwl(0 0 1n {vdd})
 rgain gain_drive gain 1k
-vpd pd_drive 0 pwl(0 0 1n {vdd} 20n {vdd} 20.2n 0)
+vpd pd_drive 0 pwl(0 0 1n {vdd} 150n {vdd} 150.2n 0)
 rpd pd_drive pd 1k
 
 xdut rfin rfout iref gain pd vdd 0 lna_top
@@ -22,14 +22,14 @@ cpout rfout 0 30f
 
 .control
 save vbat vdd iref vsup#branch l.xdut.xls1.lcoil#branch l.xdut.xls2.lcoil#branch l.xdut.xld1.lcoil#branch l.xdut.xld2.lcoil#branch
-tran 20p 120n
-meas tran idd_pd avg vsup#branch from=15n to=19n
-meas tran idd avg vsup#branch from=100n to=120n
-meas tran vsupply avg v(vbat) from=100n to=120n
-meas tran iref_pd avg v(iref) from=15n to=19n
-meas tran iref_on avg v(iref) from=100n to=120n
-meas tran cg avg l.xdut.xls1.lcoil#branch from=100n to=120n
-meas tran cs avg l.xdut.xls2.lcoil#branch from=100n to=120n
+tran 50p 550n
+meas tran idd_pd avg vsup#branch from=130n to=150n
+meas tran idd avg vsup#branch from=530n to=550n
+meas tran vsupply avg v(vbat) from=530n to=550n
+meas tran iref_pd avg v(iref) from=130n to=150n
+meas tran iref_on avg v(iref) from=530n to=550n
+meas tran cg avg l.xdut.xls1.lcoil#branch from=530n to=550n
+meas tran cs avg l.xdut.xls2.lcoil#branch from=530n to=550n
 let supply_mw = -1e3*vsupply*idd
 let i_total_ma = -1e3*idd
 let i_cg_ma = 1e3*cg

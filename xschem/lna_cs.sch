@@ -5,14 +5,14 @@ V {}
 S {}
 E {}
 T {Inductively degenerated cascode CS stage} 0 -300 0 0 0.5 0.5 {}
-T {60 um at 3.9 mA: omega_T times Ls2 sets
+T {62 um at 3.5 mA: omega_T times Ls2 sets
 the series-tank resistance below the
 CG tank resistance} 280 -170 0 0 0.25 0.25 {}
 T {cascode matches M2, cuts the Miller
 capacitance that would detune the tank} 280 -250 0 0 0.25 0.25 {}
-T {Rd2 840 ohm lowers the Q of Ld2, so the
+T {Rd2 390 ohm lowers the Q of Ld2, so the
 load rises toward 8 GHz without peaking} 280 -330 0 0 0.25 0.25 {}
-T {31 kohm gate feed keeps its noise out
+T {39 kohm gate feed keeps its noise out
 of the series tank} -340 -60 0 0 0.25 0.25 {}
 T {5.6 kohm and the core's decoupling keep
 supply ripple off the cascode gate} -340 -170 0 0 0.25 0.25 {}
@@ -25,8 +25,8 @@ C {iopin.sym} 40 -320 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 40 -300 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 -80 0 0 {name=M2
 l=0.13u
-w=60u
-ng=30
+w=62u
+ng=31
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -38,8 +38,8 @@ C {lab_pin.sym} 220 -50 0 1 {name=l3 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 220 -80 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 -200 0 0 {name=M2C
 l=0.13u
-w=60u
-ng=30
+w=62u
+ng=31
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -51,7 +51,7 @@ C {lab_pin.sym} 220 -170 0 1 {name=l7 sig_type=std_logic lab=M2D}
 C {lab_pin.sym} 220 -200 0 1 {name=l8 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/rppd.sym} 200 -320 0 0 {name=RD2
 w=2e-6
-l=6.2e-6
+l=2.73e-6
 model=rppd
 body=VSS
 spiceprefix=X
@@ -62,7 +62,7 @@ C {lab_pin.sym} 200 -350 0 0 {name=l9 sig_type=std_logic lab=VDD}
 C {lab_pin.sym} 200 -290 0 0 {name=l10 sig_type=std_logic lab=Y}
 C {sg13g2_pr/rppd.sym} -100 -80 0 0 {name=RG2
 w=0.5e-6
-l=59.4e-6
+l=74.7e-6
 model=rppd
 body=VSS
 spiceprefix=X

@@ -6,8 +6,8 @@ import sys
 from schgen import parse_arguments, schematic, symbol
 
 P = dict(ng_ref=14, ng_turn=6, ng_casbias_n=2, ng_casbias_p=6, ng_ncas_p=3, ng_pref=18,
-         ng_cg=44, ng_cs=22, ng_csg=41, ng_sf=32,
-         pull_l="6u", l_rcg="118e-6", w_rcs="10e-6", l_rcs="0.87e-6", l_rpcas="21e-6",
+         ng_cg=37, ng_cs=20, ng_csg=36, ng_sf=31,
+         pull_l="6u", l_rcg="97.8e-6", w_rcs="20e-6", l_rcs="1.0e-6", l_rpcas="21e-6",
          pmos_l="0.5u", pcascode_l="0.2u", nmos_l="2u", cascode_l="0.5u")
 OUT_DIR = parse_arguments(sys.argv[1:], os.path.dirname(os.path.dirname(os.path.abspath(__file__))), P)
 
@@ -87,23 +87,27 @@ reference = [
 
 # CG and SF lines
 cg_sf = [
-    mos("pmos", "MP_cg", "VBCG", "pgate", "VDD", pmos_width(P["ng_cg"]), P["pmos_l"], P["ng_cg"],
+    mos("pmos", "MP_cg", "cg_rep", "pgate", "VDD", pmos_width(P["ng_cg"]), P["pmos_l"], P["ng_cg"],
         f"CG replica current, {units(P['ng_cg'])}. Set M1 current here.\n"
-        "No cascode, VBCG sits only 0.13 V below VDD at ss, 1.08 V,\n-20 C, which leaves room for one device."),
-    mos("nmos", "MN_cg_rep", "VBCG", "VBCG", "cg_src", "2u", "0.13u", 1,
-        "CG replica, one 2 um finger of M1 (1/40).\nIt carries 1/41 of the M1 current at tt."),
+        "No cascode, the replica sits only 0.2 V below VDD at ss, 1.08 V,\n-20 C, which leaves room for one device."),
+    mos("nmos", "MN_cg_rep", "cg_rep", "cg_rep", "cg_src", "2u", "0.13u", 1,
+        "CG replica, one 2 um finger of M1 (1/50)"),
     ["rsil", "R_cg", {"P": "cg_src", "M": "VSS"}, {"w": "0.5e-6", "l": P["l_rcg"]},
-     "About 1.64 kohm, so 109 uA drops 0.18 V like 4.4 mA\nin the 40.7 ohm of Ls1. Silicided poly, because its\n"
-     "3.1e-3/K follows the coil's 3.8e-3/K (rppd 0.17e-3/K).\nM1 moves +3.5 % at -20 C and -2.9 % at 85 C.\n"
-     "The 14 % sheet spread moves M1 by +6 % at wcs\nand -6 % at bcs."],
+     "About 1.36 kohm, so the replica drops what 4.75 mA\ndrops in the 27 ohm of Ls1. Silicided poly, because its\n"
+     "3.1e-3/K follows the coil's 3.8e-3/K (rppd 0.17e-3/K).\n"
+     "The 14 % sheet spread moves M1 by about 6 %\nbetween wcs and bcs."],
+    ["rppd", "R_filter_cg", {"P": "cg_rep", "M": "VBCG"}, {"w": "0.5e-6", "l": "3.6e-6"},
+     "2 kohm with the 5 pF bypass filters the mirror\nnoise off the CG gate (16 MHz corner)"],
     mos("nmos", "MN_cg_off", "VBCG", "down", "VSS", "2u", "0.13u", 1,
         "Power-down pull, empties the 5 pF bypass"),
     mos("pmos", "MP_sf", "sf_mid", "pgate", "VDD", pmos_width(P["ng_sf"]), P["pmos_l"], P["ng_sf"],
         f"SF sink replica current, {units(P['ng_sf'])}.\nSet M4 current here, keep MP_sfc equal."),
-    mos("pmos", "MP_sfc", "VBSF", "pcas", "sf_mid", pmos_width(P["ng_sf"]), P["pcascode_l"], P["ng_sf"],
+    mos("pmos", "MP_sfc", "sf_rep", "pcas", "sf_mid", pmos_width(P["ng_sf"]), P["pcascode_l"], P["ng_sf"],
         "Cascode, same fingers as MP_sf"),
-    mos("nmos", "MN_sf_rep", "VBSF", "VBSF", "VSS", "1u", "0.2u", 1,
-        "M4 replica, one 1 um finger (1/42 of M4).\nM4 gets 1/41 of 3.1 mA at tt, its drain sits lower."),
+    mos("nmos", "MN_sf_rep", "sf_rep", "sf_rep", "VSS", "1u", "0.2u", 1,
+        "M4 replica, one 1 um finger (1/48 of M4)"),
+    ["rppd", "R_filter_sf", {"P": "sf_rep", "M": "VBSF"}, {"w": "0.5e-6", "l": "9.3e-6"},
+     "5 kohm with the 2 pF bypass keeps the mirror\nnoise off the sink"],
     mos("nmos", "MN_sf_off", "VBSF", "down", "VSS", "2u", "0.13u", 1, "Power-down pull"),
 ]
 
@@ -123,9 +127,9 @@ cs = [
     mos("pmos", "MP_gain_off", "pcas_gain", "gain_high", "VDD", "1u", "0.13u", 1,
         "Turns MP_csgc off in low gain"),
     mos("nmos", "MN_cs_rep", "VBCS", "VBCS", "cs_src", "2u", "0.13u", 1,
-        "CS replica, one 2 um finger of M2 (1/30).\nIt carries 1/26 of the M2 current in high gain\nand 1/29 in low gain."),
+        "CS replica, one 2 um finger of M2 (1/31)"),
     ["rppd", "R_cs", {"P": "cs_src", "M": "VSS"}, {"w": P["w_rcs"], "l": P["l_rcs"]},
-     "About 30 ohm, 26 x 1.13 ohm of Ls2,\nso the replica drop equals the coil drop"],
+     "About 16 ohm, scaled from the 0.6 ohm of Ls2,\nso the replica drop equals the coil drop"],
     mos("nmos", "MN_cs_off", "VBCS", "down", "VSS", "2u", "0.13u", 1, "Power-down pull"),
 ]
 
