@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/xschem/%.spice)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test check signoff sp clean
+.PHONY: all netlists test check signoff sp open-pins clean
 all: netlists
 
 netlists: $(NETLISTS)
@@ -32,6 +32,10 @@ check: test signoff
 # main job: S-parameters at the typical corner
 sp: netlists
 	signoff sim signoff/lna.toml sp --corner tt
+
+# recorded outside CI: PD and GAIN left undriven
+open-pins: netlists
+	signoff sim signoff/lna.toml open_pins --corner tt
 
 clean:
 	rm -rf build

@@ -72,3 +72,8 @@ The architecture was reviewed before any design work, by reviewers who had no pa
      - none
      - Not a fault. A layout key on a cell makes kind models simulate its extraction.
      - the table that signoff writes, once the core is drawn
+
+Recorded runs
+-------------
+
+Finding 11 is covered by a run outside CI, ``make open-pins``, which powers the IP up with PD and GAIN undriven (200 fF of board trace on each) and reads the bench 380 to 400 ns later. At tt it gave PD at 1.16 V and GAIN at 1.16 V, so the IP is powered down, with a supply current of 0.57 uA, all three bias lines under 30 uV and the IREF pin at 34 mV.

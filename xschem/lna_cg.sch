@@ -8,7 +8,7 @@ T {Common-gate input stage} 0 -260 0 0 0.5 0.5 {}
 T {two halves side by side, 2 um fingers:
 short fingers keep the gate resistance
 of the RF form low} 260 -150 0 0 0.25 0.25 {}
-T {gm + gmb near 40 mS at 4.75 mA sets
+T {gm + gmb near 40 mS at 5.1 mA sets
 1/gm under 50 ohm; the interstage
 loading term completes the match} 260 -60 0 0 0.25 0.25 {}
 T {wire load, drain to Ld1 pad} 260 60 0 0 0.25 0.25 {}
@@ -18,8 +18,8 @@ C {iopin.sym} 40 -140 0 0 {name=p3 lab=RFIN}
 C {iopin.sym} 40 -110 0 0 {name=p4 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 100 -60 0 0 {name=M1A
 l=0.13u
-w=50u
-ng=25
+w=42u
+ng=21
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -31,8 +31,8 @@ C {lab_pin.sym} 120 -30 0 1 {name=l3 sig_type=std_logic lab=RFIN}
 C {lab_pin.sym} 120 -60 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 -60 0 0 {name=M1B
 l=0.13u
-w=50u
-ng=25
+w=42u
+ng=21
 m=1
 rfmode=1
 model=sg13_lv_nmos

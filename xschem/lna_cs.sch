@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Inductively degenerated cascode CS stage} 0 -300 0 0 0.5 0.5 {}
-T {62 um at 3.5 mA: omega_T times Ls2 sets
+T {68 um at 3.7 mA: omega_T times Ls2 sets
 the series-tank resistance below the
 CG tank resistance} 280 -170 0 0 0.25 0.25 {}
 T {cascode matches M2, cuts the Miller
@@ -25,8 +25,8 @@ C {iopin.sym} 40 -320 0 0 {name=p6 lab=VDD}
 C {iopin.sym} 40 -300 0 0 {name=p7 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 -80 0 0 {name=M2
 l=0.13u
-w=62u
-ng=31
+w=68u
+ng=34
 m=1
 rfmode=1
 model=sg13_lv_nmos
@@ -38,8 +38,8 @@ C {lab_pin.sym} 220 -50 0 1 {name=l3 sig_type=std_logic lab=S2}
 C {lab_pin.sym} 220 -80 0 1 {name=l4 sig_type=std_logic lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 -200 0 0 {name=M2C
 l=0.13u
-w=62u
-ng=31
+w=68u
+ng=34
 m=1
 rfmode=1
 model=sg13_lv_nmos

@@ -5,7 +5,7 @@ V {}
 S {}
 E {}
 T {Source follower output stage} 0 -300 0 0 0.5 0.5 {}
-T {46 um at 3.2 mA: about 20 mS into 50 ohm,
+T {44 um at 3.2 mA: about 20 mS into 50 ohm,
 the gate rides at VDD through Ld2} 260 -200 0 0 0.25 0.25 {}
 T {L of 0.2 um trades sink noise against
 headroom: the output sits near 0.35 V
@@ -17,8 +17,8 @@ C {iopin.sym} 40 -240 0 0 {name=p4 lab=VDD}
 C {iopin.sym} 40 -220 0 0 {name=p5 lab=VSS}
 C {sg13g2_pr/sg13_lv_rf_nmos.sym} 200 -180 0 0 {name=M3
 l=0.13u
-w=46u
-ng=23
+w=44u
+ng=22
 m=1
 rfmode=1
 model=sg13_lv_nmos

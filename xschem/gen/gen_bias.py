@@ -6,8 +6,8 @@ import sys
 from schgen import parse_arguments, schematic, symbol
 
 P = dict(ng_ref=14, ng_turn=6, ng_casbias_n=2, ng_casbias_p=6, ng_ncas_p=3, ng_pref=18,
-         ng_cg=37, ng_cs=20, ng_csg=36, ng_sf=31,
-         pull_l="6u", l_rcg="97.8e-6", w_rcs="20e-6", l_rcs="1.0e-6", l_rpcas="21e-6",
+         ng_cg=46, ng_cs=19, ng_csg=33, ng_sf=31,
+         pull_l="6u", l_rcg="66.9e-6", w_rcs="20e-6", l_rcs="0.88e-6", l_rpcas="21e-6",
          pmos_l="0.5u", pcascode_l="0.2u", nmos_l="2u", cascode_l="0.5u")
 OUT_DIR = parse_arguments(sys.argv[1:], os.path.dirname(os.path.dirname(os.path.abspath(__file__))), P)
 
@@ -91,9 +91,9 @@ cg_sf = [
         f"CG replica current, {units(P['ng_cg'])}. Set M1 current here.\n"
         "No cascode, the replica sits only 0.2 V below VDD at ss, 1.08 V,\n-20 C, which leaves room for one device."),
     mos("nmos", "MN_cg_rep", "cg_rep", "cg_rep", "cg_src", "2u", "0.13u", 1,
-        "CG replica, one 2 um finger of M1 (1/50)"),
+        "CG replica, one 2 um finger of M1 (1/42)"),
     ["rsil", "R_cg", {"P": "cg_src", "M": "VSS"}, {"w": "0.5e-6", "l": P["l_rcg"]},
-     "About 1.36 kohm, so the replica drops what 4.75 mA\ndrops in the 27 ohm of Ls1. Silicided poly, because its\n"
+     "About 0.93 kohm, so the replica drops what 5.1 mA\ndrops in the 21 ohm of Ls1. Silicided poly, because its\n"
      "3.1e-3/K follows the coil's 3.8e-3/K (rppd 0.17e-3/K).\n"
      "The 14 % sheet spread moves M1 by about 6 %\nbetween wcs and bcs."],
     ["rppd", "R_filter_cg", {"P": "cg_rep", "M": "VBCG"}, {"w": "0.5e-6", "l": "3.6e-6"},
@@ -127,9 +127,9 @@ cs = [
     mos("pmos", "MP_gain_off", "pcas_gain", "gain_high", "VDD", "1u", "0.13u", 1,
         "Turns MP_csgc off in low gain"),
     mos("nmos", "MN_cs_rep", "VBCS", "VBCS", "cs_src", "2u", "0.13u", 1,
-        "CS replica, one 2 um finger of M2 (1/31)"),
+        "CS replica, one 2 um finger of M2 (1/34)"),
     ["rppd", "R_cs", {"P": "cs_src", "M": "VSS"}, {"w": P["w_rcs"], "l": P["l_rcs"]},
-     "About 16 ohm, scaled from the 0.6 ohm of Ls2,\nso the replica drop equals the coil drop"],
+     "About 15 ohm, scaled from the 0.5 ohm of Ls2,\nso the replica drop equals the coil drop"],
     mos("nmos", "MN_cs_off", "VBCS", "down", "VSS", "2u", "0.13u", 1, "Power-down pull"),
 ]
 

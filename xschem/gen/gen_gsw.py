@@ -5,12 +5,12 @@ import sys
 
 from schgen import parse_arguments, schematic, symbol
 
-P = dict(w_shunt="10e-6", l_shunt="1.0e-6", w_switch="44u", ng_switch=22)
+P = dict(w_shunt="10e-6", l_shunt="0.86e-6", w_switch="44u", ng_switch=22)
 OUT_DIR = parse_arguments(sys.argv[1:], os.path.dirname(os.path.dirname(os.path.abspath(__file__))), P)
 
 devices = [
     ("rppd", "R_shunt", {"P": "X", "M": "shunt"}, {"w": P["w_shunt"], "l": P["l_shunt"]},
-     0, 0, "About 33 ohm, 48 ohm at tt with the switch.\nChange l alone to move the gain step\n(about 26 ohm per um)."),
+     0, 0, "About 29 ohm, 44 ohm at tt with the switch.\nChange l alone to move the gain step\n(about 26 ohm per um)."),
     ("cmim", "C_block", {"PLUS": "shunt", "MINUS": "tail"}, {"w": "36.5e-6", "l": "36.5e-6"},
      0, 250, "2 pF DC block, 26 ohm at 3.1 GHz and 13 ohm at 6 GHz.\nX sits at VDD, so the shunt must carry no DC."),
     ("nmos", "M_switch", {"D": "tail", "G": "switch_gate", "S": "VSS", "B": "VSS"},
