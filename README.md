@@ -46,7 +46,7 @@ Ten mismatch samples at tt give a high-gain S21 minimum of 14.96 to 15.80 dB and
 | Follower and bias current, the rest (mA) | 3.62 | 3.13 | 3.23 | 3.92 |
 | Supply current in power-down (uA) | 7.5 | 8.2 | 7.9 | 6.1 |
 
-The supply power of 17.5 mW at ff_cold is at 1.32 V, and the limit applies at 1.2 V and tt. The low-gain IIP3 from a scratch two-tone run of the transistors at tt (tones at 5.9 and 6.1 GHz) is about -3.4 dBm, an estimate only, since the row is judged on the model.
+The supply power of 17.5 mW at ff_cold is at 1.32 V, and the limit applies at 1.2 V and tt. The low-gain IIP3 from a two-tone run at tt (tones at 5.9 and 6.1 GHz) on a flat scratch copy of the core with ideal replica bias is about -3.4 dBm. It is an estimate only, because the row is judged on the model.
 
 ## Use
 
