@@ -3,13 +3,19 @@
 CELLS := lna_cg lna_cs lna_sf lna_bias lna_gsw
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+GENERATED := $(foreach cell,lna_bias lna_gsw,build/gen/$(cell).sch build/gen/$(cell).sym)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists test check signoff sp open-pins clean
+.PHONY: all netlists generated test check signoff sp open-pins clean
 all: netlists
 
-netlists: $(NETLISTS)
+netlists: $(NETLISTS) generated
+
+# regenerated schematics, compared with the committed ones by the sign-off
+generated:
+	@mkdir -p build/gen
+	cd xschem && $(PYTHON) gen/gen_bias.py ../build/gen && $(PYTHON) gen/gen_gsw.py ../build/gen
 
 # xschem exits 1 without a netlist when $HOME has no .xschem, and runs
 # started in the same second need the in-memory undo buffer.

@@ -37,7 +37,7 @@ The row stays open. A CG current that rises with temperature would keep the matc
 Bias wake-up slower than the first power window
 -----------------------------------------------
 
-The power bench first averaged the supply current from 100 to 120 ns after power-down release, and read 1.1 mA where about 13 mA flows once settled. The bias settles in about 250 ns: the 5 pF CG-gate bypass charges from the mirror, and the CS gate follows VBCS through the 35 kohm gate feed and the interstage capacitance. The power and function benches now measure from 340 ns on, and the datasheet states the wake-up time.
+The power bench first averaged the supply current from 100 to 120 ns after power-down release, and read 1.1 mA where about 13 mA flows once settled. In the circuit as built the CS current reaches 95 % of its final value 270 ns after the release and the CG current after 135 ns (power bench at tt). The 5 pF CG-gate bypass charges from the mirror, and the CS gate follows VBCS through the 39 kohm gate feed and the interstage capacitance. The power and function benches now measure at least 330 ns after the release, and the README states the wake-up time.
 
 CG mirror headroom with the coil drop
 -------------------------------------

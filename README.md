@@ -72,7 +72,7 @@ The whole test, which netlists the schematics, runs the pytest cases, prints the
 | GAIN | input | CMOS, static | 1 selects the high-gain range, 0 the low-gain range; pulled to 1 by about 1 uA |
 | PD | input | CMOS, static | 1 powers the IP down; pulled to 1 by about 1 uA |
 
-After PD is released the bias takes about 250 ns to settle, so the benches measure from 340 ns on.
+After PD is released, the CG current reaches 95 % of its final value in 135 ns and the CS current in 270 ns (power bench at tt, from the coil currents). The benches therefore measure at least 330 ns after the release.
 
 ## Tools
 
