@@ -59,6 +59,11 @@ Replica resistor temperature coefficient
 
 With an rppd replica resistor (nearly flat with temperature) against the TopMetal2 coil (+3.8e-3 per K), the block bench put M1 at +7.0 % at -20 C and -6.8 % at 85 C. The CG replica resistor is now rsil (+3.1e-3 per K), which leaves +3.5 % and -2.9 %, at the cost of the rsil sheet spread (about 6 % of M1 current between wcs and bcs).
 
+Headroom at ss_cold
+-------------------
+
+At ss, 1.08 V, -20 C the follower output sits at 0.21 V and M2's drain at 0.28 V (power bench, node voltages read from its deck). M4 has left saturation there and M2 is at its edge, so the CS current is 12 % under its tt value (3.24 against 3.67 mA) and the follower current drops by a similar share. Every row still holds at ss_cold, with S21 at 14.5 dB and a noise figure of 3.8 dB, so this is not fixed yet. A cascode gate above VDD is not available, and a wider M4 or M2c would buy some of the margin back.
+
 Where the circuit differs from the architecture
 -----------------------------------------------
 

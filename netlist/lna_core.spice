@@ -1,4 +1,4 @@
-* LNA core: the drawn leaf cells, coupling and bypass capacitors, wire loads
+* LNA core: the leaf cells, coupling and bypass capacitors, wire loads
 
 .subckt lna_core RFIN RFOUT IREF GAIN PD VDD VSS X XC G2 S2 Y
 xcg X VBCG RFIN VSS lna_cg

@@ -14,6 +14,6 @@ xld1 VDD X VSS lna_coil l=7.4n
 xlg2 XC G2 VSS lna_coil l=4.7n
 xls2 S2 VSS VSS lna_coil l=0.13n
 
-* CS load, tuned near 8 GHz with the follower gate
+* CS load, its Q lowered by Rd2 in lna_cs
 xld2 VDD Y VSS lna_coil l=3.6n
 .ends lna_top

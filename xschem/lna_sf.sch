@@ -8,8 +8,9 @@ T {Source follower output stage} 0 -300 0 0 0.5 0.5 {}
 T {44 um at 3.2 mA: about 20 mS into 50 ohm,
 the gate rides at VDD through Ld2} 260 -200 0 0 0.25 0.25 {}
 T {L of 0.2 um trades sink noise against
-headroom: the output sits near 0.35 V
-at 1.08 V and -20 C} 260 -80 0 0 0.25 0.25 {}
+headroom: the output sits near 0.36 V at tt
+and 0.21 V at 1.08 V, -20 C, where M4
+leaves saturation} 260 -80 0 0 0.25 0.25 {}
 C {ipin.sym} 40 -300 0 0 {name=p1 lab=Y}
 C {opin.sym} 40 -280 0 0 {name=p2 lab=OUT}
 C {ipin.sym} 40 -260 0 0 {name=p3 lab=VBSF}
