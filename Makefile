@@ -3,7 +3,6 @@
 CELLS := lna_cg lna_cs lna_sf lna_bias lna_gsw
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
-GENERATED := $(foreach cell,lna_bias lna_gsw,build/gen/$(cell).sch build/gen/$(cell).sym)
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 

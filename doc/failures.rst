@@ -57,7 +57,7 @@ The scratch copy had no wire loads. Adding the estimates (25 fF at X, 10 fF at t
 Replica resistor temperature coefficient
 ----------------------------------------
 
-With an rppd replica resistor (nearly flat with temperature) against the TopMetal2 coil (+3.8e-3 per K), the block bench put M1 at +7.0 % at -20 C and -6.8 % at 85 C. The CG replica resistor is now rsil (+3.1e-3 per K), which leaves +3.5 % and -2.9 %, at the cost of the rsil sheet spread (about 6 % of M1 current between wcs and bcs).
+With an rppd replica resistor (nearly flat with temperature) against the TopMetal2 coil (+3.8e-3 per K), the block bench put M1 at +7.0 % at -20 C and -6.8 % at 85 C. The CG replica resistor is now rsil (+3.1e-3 per K), which left +3.5 % and -2.9 % in the same block bench with the earlier device sizes, at the cost of the rsil sheet spread (about 6 % of M1 current between wcs and bcs). The temperature sweep was not repeated for the final sizes.
 
 Headroom at ss_cold
 -------------------

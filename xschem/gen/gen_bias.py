@@ -32,6 +32,12 @@ def units(ng):
     return f"{ng} units ({ng * UNIT_UA:.0f} uA)"
 
 
+def mirror(name, middle, drain, ng, note, cascode_note, cascode_gate="pcas"):
+    """A PMOS mirror finger group from pgate and its cascode, named NAME and NAMEc."""
+    return [mos("pmos", name, middle, "pgate", "VDD", pmos_width(ng), P["pmos_l"], ng, note),
+            mos("pmos", name + "c", drain, cascode_gate, middle, pmos_width(ng), P["pcascode_l"], ng, cascode_note)]
+
+
 # control
 logic = [
     mos("pmos", "MP_pull_pd", "PD", "VSS", "VDD", "0.15u", P["pull_l"], 1,
@@ -76,11 +82,10 @@ reference = [
     ["rppd", "R_pcas", {"P": "pcas_top", "M": "pcas"}, {"w": "0.5e-6", "l": P["l_rpcas"]},
      "About 11 kohm. Its drop sets the mirror Vds near 0.14 V\nfor any VDD. Every mirror device is saturated at ss,\n"
      "1.08 V, -20 C with 19 mV to spare. At ss, 85 C the\nmirrors are at the edge of saturation."],
-    mos("pmos", "MP_ref", "ref_mid", "pgate", "VDD", pmos_width(P["ng_pref"]), P["pmos_l"], P["ng_pref"],
-        f"PMOS reference, {P['ng_pref']} unit fingers of 8u/0.5u.\nThe unit ({UNIT_UA:.2f} uA) is the step of every output.\n"
-        "Weak inversion keeps Vdsat near 0.11 V."),
-    mos("pmos", "MP_refc", "pgate", "pcas", "ref_mid", pmos_width(P["ng_pref"]), P["pcascode_l"], P["ng_pref"],
-        "Cascode, same fingers as MP_ref. Every PMOS cascode has\nL of 0.2u, which needs no matching and puts less\ngate charge on pcas at power-up."),
+    *mirror("MP_ref", "ref_mid", "pgate", P["ng_pref"],
+            f"PMOS reference, {P['ng_pref']} unit fingers of 8u/0.5u.\nThe unit ({UNIT_UA:.2f} uA) is the step of every output.\n"
+            "Weak inversion keeps Vdsat near 0.11 V.",
+            "Cascode, same fingers as MP_ref. Every PMOS cascode has\nL of 0.2u, which needs no matching and puts less\ngate charge on pcas at power-up."),
     mos("pmos", "MP_pgate_off", "pgate", "run", "VDD", "1u", "0.13u", 1, "Power-down cuts the PMOS mirrors"),
     mos("pmos", "MP_pcas_off", "pcas_top", "run", "VDD", "1u", "0.13u", 1, "and the cascode bias"),
 ]
@@ -100,10 +105,9 @@ cg_sf = [
      "2 kohm with the 5 pF bypass filters the mirror\nnoise off the CG gate (16 MHz corner)"],
     mos("nmos", "MN_cg_off", "VBCG", "down", "VSS", "2u", "0.13u", 1,
         "Power-down pull, empties the 5 pF bypass"),
-    mos("pmos", "MP_sf", "sf_mid", "pgate", "VDD", pmos_width(P["ng_sf"]), P["pmos_l"], P["ng_sf"],
-        f"SF sink replica current, {units(P['ng_sf'])}.\nSet M4 current here, keep MP_sfc equal."),
-    mos("pmos", "MP_sfc", "sf_rep", "pcas", "sf_mid", pmos_width(P["ng_sf"]), P["pcascode_l"], P["ng_sf"],
-        "Cascode, same fingers as MP_sf"),
+    *mirror("MP_sf", "sf_mid", "sf_rep", P["ng_sf"],
+            f"SF sink replica current, {units(P['ng_sf'])}.\nSet M4 current here, keep MP_sfc equal.",
+            "Cascode, same fingers as MP_sf"),
     mos("nmos", "MN_sf_rep", "sf_rep", "sf_rep", "VSS", "1u", "0.2u", 1,
         "M4 replica, one 1 um finger (1/48 of M4)"),
     ["rppd", "R_filter_sf", {"P": "sf_rep", "M": "VBSF"}, {"w": "0.5e-6", "l": "9.3e-6"},
@@ -113,14 +117,12 @@ cg_sf = [
 
 # CS line and gain step
 cs = [
-    mos("pmos", "MP_cs", "cs_mid", "pgate", "VDD", pmos_width(P["ng_cs"]), P["pmos_l"], P["ng_cs"],
-        f"CS replica current in low gain, {units(P['ng_cs'])}"),
-    mos("pmos", "MP_csc", "VBCS", "pcas", "cs_mid", pmos_width(P["ng_cs"]), P["pcascode_l"], P["ng_cs"],
-        "Cascode, same fingers as MP_cs"),
-    mos("pmos", "MP_csg", "csg_mid", "pgate", "VDD", pmos_width(P["ng_csg"]), P["pmos_l"], P["ng_csg"],
-        f"Extra CS current in high gain, {units(P['ng_csg'])}.\nMore than MP_cs because M2 current is not\nproportional to the replica current."),
-    mos("pmos", "MP_csgc", "VBCS", "pcas_gain", "csg_mid", pmos_width(P["ng_csg"]), P["pcascode_l"], P["ng_csg"],
-        "Cascode, switched off at its gate\nso the switch costs no headroom"),
+    *mirror("MP_cs", "cs_mid", "VBCS", P["ng_cs"],
+            f"CS replica current in low gain, {units(P['ng_cs'])}",
+            "Cascode, same fingers as MP_cs"),
+    *mirror("MP_csg", "csg_mid", "VBCS", P["ng_csg"],
+            f"Extra CS current in high gain, {units(P['ng_csg'])}.\nMore than MP_cs because M2 current is not\nproportional to the replica current.",
+            "Cascode, switched off at its gate\nso the switch costs no headroom", cascode_gate="pcas_gain"),
     mos("nmos", "MN_gain_pass", "pcas", "gain_high", "pcas_gain", "1u", "0.13u", 1,
         "Gain switch, passes pcas in high gain.\nBoth halves, because pcas is near VDD/2."),
     mos("pmos", "MP_gain_pass", "pcas_gain", "gain_low", "pcas", "1u", "0.13u", 1, "Gain switch, PMOS half"),
