@@ -1,20 +1,19 @@
 # LNA build and checks
 
 CELLS := lna_cg lna_cs lna_sf lna_bias lna_gsw
+DRAWN := $(CELLS)
 XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
+LAYOUTS := $(DRAWN:%=build/gds/%.gds)
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists generated test check signoff sp open-pins clean
-all: netlists
+.PHONY: all netlists layout layout-png test check signoff sp open-pins crossings mismatch clean
+all: netlists layout
 
-netlists: $(NETLISTS) generated
-
-# regenerated schematics, compared with the committed ones by the sign-off
-generated:
-	@mkdir -p build/gen
-	cd xschem && $(PYTHON) gen/gen_bias.py ../build/gen && $(PYTHON) gen/gen_gsw.py ../build/gen
+netlists: $(NETLISTS)
 
 # xschem exits 1 without a netlist when $HOME has no .xschem, and runs
 # started in the same second need the in-memory undo buffer.
@@ -23,11 +22,27 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 	PDK=ihp-sg13g2 xschem -n -s -q -x --rcfile $(XSCHEMRC) --tcl 'set undo_type memory' -o build/xschem $<
 	@test -s $@ || { echo "xschem wrote no netlist for $*"; exit 1; }
 
+# Magic exits 0 after an error in the script, so a missing GDS is the check.
+# The raw GDS then gets the resistor markers that Magic does not write.
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/res_markers.py
+	@mkdir -p build/gds/magic
+	@rm -f build/gds/magic/$*.gds
+	MAGIC_GDS=build/gds/magic/$*.gds magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/magic/$*.log 2>&1
+	@test -s build/gds/magic/$*.gds || { tail -n 20 build/gds/magic/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
+	$(KLAYOUT_PYTHON) layout/res_markers.py build/gds/magic/$*.gds $@
+
+layout-png: $(DRAWN:%=doc/layout_%.png)
+
+doc/layout_%.png: build/gds/%.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@
+
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off: the open items first, so that each verdict stays the last line
-signoff: netlists
+signoff: netlists layout
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -41,6 +56,14 @@ sp: netlists
 # recorded outside CI: PD and GAIN left undriven
 open-pins: netlists
 	signoff sim signoff/lna.toml open_pins --corner tt
+
+# recorded outside CI: the corners that the lock leaves out
+crossings: netlists layout
+	signoff run crossings/lna_crossings.toml
+
+# recorded outside CI: 100 mismatch samples of the S-parameters at tt
+mismatch: netlists layout
+	signoff sim signoff/lna.toml sp --corner tt --samples 100
 
 clean:
 	rm -rf build

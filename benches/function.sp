@@ -23,17 +23,23 @@ cpin rfin 0 30f
 rload rfout 0 50
 cpout rfout 0 30f
 
-* quadrature products for the tone amplitude at the output
-bmix_i mix_i 0 v=v(rfout)*cos(2*3.14159265358979*{ftone}*time)
-bmix_q mix_q 0 v=v(rfout)*sin(2*3.14159265358979*{ftone}*time)
-
 .control
-save rfout mix_i mix_q vdd
-tran 4p 350n
-meas tran settle_i integ v(mix_i) from=340n to=350n
-meas tran settle_q integ v(mix_q) from=340n to=350n
-meas tran early_i integ v(mix_i) from=330n to=340n
-meas tran early_q integ v(mix_q) from=330n to=340n
+save rfout vdd
+
+* Steps are capped at 10 ps, a sixteenth of the tone period. Left to its
+* default, ngspice caps them at the 4 ps print step through the whole wake-up.
+tran 4p 350n 0 10p
+
+* quadrature products for the tone amplitude at the output
+* They are formed after the run, because behavioural mixers in the deck
+* made every time step about six times slower.
+let phase = 2*pi*6e9*time
+let mix_i = v(rfout)*cos(phase)
+let mix_q = v(rfout)*sin(phase)
+meas tran settle_i integ mix_i from=340n to=350n
+meas tran settle_q integ mix_q from=340n to=350n
+meas tran early_i integ mix_i from=330n to=340n
+meas tran early_q integ mix_q from=330n to=340n
 let amplitude = 2/10n*sqrt(settle_i^2 + settle_q^2)
 let amplitude_early = 2/10n*sqrt(early_i^2 + early_q^2)
 let gain_hg_db = 20*log10(2*amplitude/6.325m)

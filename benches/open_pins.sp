@@ -21,7 +21,7 @@ cpout rfout 0 30f
 
 .control
 save vbat vsup#branch pd gain iref xdut.xcore.vbcg xdut.xcore.vbcs xdut.xcore.vbsf
-tran 50p 400n
+tran 0.5n 400n
 meas tran idd avg vsup#branch from=380n to=400n
 meas tran pd_level avg v(pd) from=380n to=400n
 meas tran gain_level avg v(gain) from=380n to=400n

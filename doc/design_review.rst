@@ -73,7 +73,44 @@ The architecture was reviewed before any design work, by reviewers who had no pa
      - Not a fault. A layout key on a cell makes kind models simulate its extraction.
      - the table that signoff writes, once the core is drawn
 
+Review of the first cut
+-----------------------
+
+The first cut of the whole circuit was read as netlists, schematics and waveforms, with runs on a copy at the four corners. Each finding held in those runs. The fixes below are in the circuit, and no limit was eased.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - With rfmode=1 the kit's model adds its 40 ohm gate-resistance offset once per instance, whatever the finger count, while the extraction simulates every drawn finger as its own device. The schematic, with M1 in two instances and M2 in one, read 5.34 dB of noise figure at ss_hot, so it did not predict the drawn core.
+     - high
+     - Every RF device is written finger by finger, as an xschem instance array of one-finger devices (M1 two halves of 26, M2 34, M2c 51, M3 44). The noise figure at ss_hot is 3.73 dB on the extracted core (see the failure notes for the side-by-side figures).
+     - noise bench, row nf_hg on the extracted core; tests/test_netlist.py checks the finger form
+   * - 14
+     - At 1.08 V the follower sink was 90 mV out of saturation at ss_hot, M2 had 41 to 45 mV, the lower PMOS mirror devices 2 to 5 mV and the CG mirror 36 mV.
+     - high
+     - A wider follower and sink, a wider cascode M2c, a bias block with a plain diode reference and single-device CS copies, a cascode only on the follower line, and a wider M1 at a lower current density so that VBCG leaves room for its PMOS. The smallest margin is now 79 mV (ss_hot) on the extracted core.
+     - headroom bench (``lna.headroom``), project row headroom at every corner; crossings
+   * - 15
+     - The low-gain range is narrow-band, with a step of about 20 dB at both band edges against 10 dB at 6 GHz.
+     - medium
+     - Not changed. The row is stated at 6 GHz and holds. The low-gain S21 and the step at 3.1, 6.0 and 8.0 GHz are printed by ``lna.sp`` and stated in the README.
+     - sp bench figures s21_lg_3g1_db, step_3g1_db, s21_lg_8g_db, step_8g_db
+   * - 16
+     - The leaf schematics showed no topology, and lna_bias was a grid of devices tied by labels, written by a schematic generator.
+     - medium
+     - Each leaf is a wired xschem drawing, the .sch files are the source and the generator is gone. The netlists are the same circuit apart from the repairs of findings 13 and 14, checked by comparing sorted device lines.
+     - LVS of each drawn leaf against its schematic, in its own configuration
+
 Recorded runs
 -------------
 
-Finding 11 is covered by a run outside CI, ``make open-pins``, which powers the IP up with PD and GAIN undriven (200 fF of board trace on each) and reads the bench 380 to 400 ns later. At tt it gave PD at 1.16 V and GAIN at 1.16 V, so the IP is powered down, with a supply current of 0.57 uA, all three bias lines under 30 uV and the IREF pin at 34 mV.
+Finding 11 is covered by a run outside CI, ``make open-pins``, which powers the IP up with PD and GAIN undriven (200 fF of board trace on each) and reads the bench 380 to 400 ns later, on the extracted core. At tt it gave PD at 1.02 V and GAIN at 0.98 V, so the IP is powered down, with a supply current of 1.5 uA, all three bias lines under 50 uV and the IREF pin at 34 mV.
+
+The crossings and the long mismatch run are recorded in Crossings and mismatch.

@@ -6,7 +6,8 @@ Each entry is a failure met while designing, with its cause and the fix. Figures
 Input band too high with the plan's tank values
 -----------------------------------------------
 
-The first cut took the tank values from the architecture budgets (Ls1 4 nH, Ld1 6.5 nH, Lg2 5 nH, f0 near 5 GHz). The scratch S-parameter run at tt gave S11 of -6.1 dB and a noise figure of 5.3 dB at 3.1 GHz, with the rest of the band fine. The cause is the lower conjugate-match frequency sitting above 3.1 GHz, with Ls1 shunting the input there. A sweep of Ls1 and Ld1 moved the lower peak down. The circuit now uses Ls1 near 9 nH and Ld1 near 7.4 nH, which is larger than the architecture budget, so RFIN sits about 0.2 V above VSS rather than 50 to 90 mV.
+The first cut took the tank values from the architecture budgets (Ls1 4 nH, Ld1 6.5 nH, Lg2 5 nH, f0 near 5 GHz). The scratch S-parameter run at tt gave S11 of -6.1 dB and a noise figure of 5.3 dB at 3.1 GHz, with the rest of the band fine. The cause is the lower conjugate-match frequency sitting above 3.1 GHz, with Ls1 shunting the input there. A sweep of Ls1 and Ld1 moved the lower peak down. The circuit ended with Ls1 at 5.6 nH and Ld1 at 7.4 nH. With the CG at 4.3 mA, RFIN sits at 0.07 to 0.11 V over the corners (power bench of the sign-off run), inside the architecture's 50 to 90 mV at tt (0.09 V).
+
 
 Gain step too small with a 250 ohm shunt
 ----------------------------------------
@@ -21,28 +22,34 @@ The first benches fed RFIN straight from a 50 ohm port, whose DC path sits besid
 Low-gain linearity with too much gain
 -------------------------------------
 
-With a high-gain S21 of 22 dB at 6 GHz, a scratch two-tone run in the low-gain range (tones at 5.9 and 6.1 GHz, -30 dBm each) gave an IIP3 of -10 dBm against the -5 dBm limit. The follower and the CS load set it. Rd2 was lowered to about 450 ohm and the follower current raised, which brings the same estimate to about -3.5 dBm. The IIP3 row itself is judged on the Verilog-A model, which is not built yet.
+With a high-gain S21 of 22 dB at 6 GHz, a scratch two-tone run in the low-gain range (tones at 5.9 and 6.1 GHz, -30 dBm each) gave an IIP3 of -10 dBm against the -5 dBm limit. The follower and the CS load set it. Rd2 was lowered to about 450 ohm and the follower current raised, which brought the same estimate to about -3.5 dBm.
+
+The finger-by-finger RF devices (see below) cut the gate resistance and raised the gain again, to 22.7 dB at 6 GHz at tt. A two-tone run of the whole schematic at tt in the low-gain range, same tones, then gave -6.1 dBm. Rd2 was lowered from 390 to 180 ohm, which flattens the CS load. The same run then gave -2.9 dBm, and high-gain S21 at 6 GHz fell to 17.4 dB at tt on the extracted core, with its minimum over the band at 13.0 dB at ss_hot. An intermediate 250 ohm gave -4.2 dBm. On the extracted core, whose gain sits about 1.5 dB above the schematic's in the low-gain range, the same run gave -4.4 dBm with 180 ohm and -3.7 dBm with 150 ohm, where the high-gain S21 minimum at ss_hot fell to 12.3 dB. The circuit keeps 180 ohm, so the margin to -5 dBm is thin. These runs used a scratch two-tone deck (the whole IP started at its operating point, tones from a 50 ohm source, amplitudes from the output over 10 to 30 ns) on a copy of the project. The IIP3 row itself is judged on the Verilog-A model, which is not built yet.
+
 
 Noise figure at ss_hot
 ----------------------
 
-The noise figure row misses at ss_hot, where gm is lowest, the coils are lossiest and every thermal source runs at 358 K. The worst point is 8 GHz, but the curve is within 0.5 dB of it across the band. About 40 % of the noise comes from M1, 25 to 30 % from the CS stage (M2, M2c and Rd2) and 8 to 11 % from the follower. Three attempts are recorded.
+The noise figure row missed at ss_hot in the first cut, where gm is lowest, the coils are lossiest and every thermal source runs at 358 K. About 40 % of the noise came from M1, 25 to 30 % from the CS stage (M2, M2c and Rd2) and 8 to 11 % from the follower. Three attempts were recorded before the cause was found.
 
 1. The architecture's currents (CG 4.0 mA, CS 3.5 mA, follower 4.5 mA) with the retuned tanks gave 5.53 dB at ss_hot (scratch run, ideal replica bias, no wire loads).
 2. A search over the tanks, device widths and the split of about 13 mA between the stages gave 4.91 dB at ss_hot (same scratch set-up). That design was rejected: it ran the CG near 6 mA from a 50 ohm DC path that the product does not have, put 22 dB of gain in front of the follower so that the low-gain IIP3 estimate fell to -10 dBm, and needed VBCG at 1.03 V at ss, 1.08 V, where no mirror fits.
-3. The same search with three more bounds: a low-gain IIP3 estimate of at least -3.5 dBm, VBCG at most 0.90 V at ss_cold, and the estimated wire loads in place. It gave 5.36 dB in scratch, and the circuit as built gives 5.34 dB at ss_hot in the sign-off run (4.33 dB at tt). The input match at ff_cold (S11 near -9 dB) and the VBCG headroom stop the CG gm from rising further, and more gain in the CS stage costs low-gain linearity. The estimated wire loads alone cost 0.3 dB.
+3. The same search with three more bounds (a low-gain IIP3 estimate of at least -3.5 dBm, VBCG at most 0.90 V at ss_cold, the estimated wire loads in place) gave 5.36 dB in scratch, and the circuit as built gave 5.34 dB at ss_hot in the sign-off run (4.33 dB at tt).
 
-The row stays open. A CG current that rises with temperature would keep the match at ff_cold, but 30 % more CG current at ss_hot lowers the figure by only 0.2 dB (scratch), so the CS stage noise must come down as well.
+The cause was the device model's gate resistance, described in the next note. Written finger by finger, the same circuit gave 3.72 dB at ss_hot, and the row is now met at every corner.
+
 
 Bias wake-up slower than the first power window
 -----------------------------------------------
 
-The power bench first averaged the supply current from 100 to 120 ns after power-down release, and read 1.1 mA where about 13 mA flows once settled. In the circuit as built the CS current reaches 95 % of its final value 270 ns after the release and the CG current after 135 ns (power bench at tt). The 5 pF CG-gate bypass charges from the mirror, and the CS gate follows VBCS through the 39 kohm gate feed and the interstage capacitance. The power and function benches now measure at least 330 ns after the release, and the README states the wake-up time.
+The power bench first averaged the supply current from 100 to 120 ns after power-down release, and read 1.1 mA where about 13 mA flows once settled. In the first cut the CS current reached 95 % of its final value 270 ns after the release and the CG current after 135 ns (power bench at tt). The 5 pF CG-gate bypass charges from the mirror, and the CS gate follows VBCS through the 39 kohm gate feed and the interstage capacitance. The power and function benches measure at least 330 ns after the release. The power bench now prints both wake-up times at every corner, and the README states them.
+
 
 CG mirror headroom with the coil drop
 -------------------------------------
 
-Once the Ls1 drop grew to about 0.2 V, VBCG reached 0.95 to 1.03 V at ss, 1.08 V, so a cascoded PMOS mirror had no room. The CG line lost its cascode, and the CG device was widened so that VBCG stays near 0.9 V at ss_cold.
+Once the Ls1 drop grew to about 0.2 V, VBCG reached 0.95 to 1.03 V at ss, 1.08 V, so a cascoded PMOS mirror had no room. The CG line lost its cascode, and the CG device was widened so that VBCG stays near 0.9 V at ss_cold. The headroom note below takes this further.
+
 
 Mirror noise on the bias lines
 ------------------------------
@@ -59,10 +66,50 @@ Replica resistor temperature coefficient
 
 With an rppd replica resistor (nearly flat with temperature) against the TopMetal2 coil (+3.8e-3 per K), the block bench put M1 at +7.0 % at -20 C and -6.8 % at 85 C. The CG replica resistor is now rsil (+3.1e-3 per K), which left +3.5 % and -2.9 % in the same block bench with the earlier device sizes, at the cost of the rsil sheet spread (about 6 % of M1 current between wcs and bcs). The temperature sweep was not repeated for the final sizes.
 
-Headroom at ss_cold
--------------------
+Gate resistance of the RF devices
+---------------------------------
 
-At ss, 1.08 V, -20 C the follower output sits at 0.21 V and M2's drain at 0.28 V (power bench, node voltages read from its deck). M4 has left saturation there and M2 is at its edge, so the CS current is 12 % under its tt value (3.24 against 3.67 mA) and the follower current drops by a similar share. Every row still holds at ss_cold, with S21 at 14.5 dB and a noise figure of 3.8 dB, so this is not fixed yet. A cascode gate above VDD is not available, and a wider M4 or M2c would buy some of the margin back.
+With rfmode=1 the kit's model adds a gate-resistance offset of 40 ohm once per instance, whatever the finger count. The first cut wrote M1 as two instances and M2, M2c and M3 as one each, so M1 saw about 22 ohm and M2 about 44 ohm in series with its gate. The extraction, however, simulates every drawn finger as its own device, so the drawn core has far less gate resistance than that schematic. Every RF device is now written finger by finger, as an xschem instance array of one-finger devices in the form in which it is drawn (M1 two halves of 26, M2 34, M2c 51 and M3 44 fingers of 2 um).
+
+Noise figure at ss_hot, the worst corner:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Circuit
+     - Noise figure at ss_hot
+     - Run
+   * - First cut, RF devices as one or two instances
+     - 5.34 dB
+     - sign-off run of the first cut
+   * - First-cut sizes, written finger by finger
+     - 3.72 dB
+     - scratch run of the schematic netlists
+   * - Final circuit, schematic
+     - 3.77 dB
+     - ``signoff sim signoff/lna.toml noise --corner ss_hot --schematic``
+   * - Final circuit, extracted core with the coils
+     - 3.79 dB
+     - ``signoff run signoff/lna.toml``
+
+The per-finger form also raised the gain by 3 to 4 dB, which the low-gain linearity note deals with. It multiplies the devices of the netlist, and the function bench became slow, as the next note but one says.
+
+Headroom at 1.08 V
+------------------
+
+In the first cut the follower sink M4 was 90 mV out of saturation at ss_hot, M2 had 41 to 45 mV, the lower PMOS devices of the bias mirror 2 to 5 mV and the CG mirror 36 mV (vds less vdsat, from a transient after settling). The headroom bench now prints the smallest margin of every conducting MOS and names the device, and a project row holds it to 50 mV at every corner. Three attempts are recorded, with schematic runs of the headroom bench.
+
+1. M3 from 44 to 88 um (a lower vgs lifts the follower output), M4 from 48 to 144 um at 0.2 um (a lower vdsat), and M2c from 68 to 102 um (a lower vgs lifts M2's drain). The follower and CS devices then had at least 73 mV at ss_hot, but the lower PMOS mirror devices still had 2 to 6 mV.
+2. A longer R_pcas (21 to 23 um) to share the drop between the lower PMOS devices and their cascodes, and then M2 at 51 fingers with the CS copies cut to two thirds to lower VBCS. The best was 15 to 17 mV at ss_hot. The reason is that the PMOS vdsat does not fall below 0.13 to 0.14 V at 85 C however wide the device (a sweep from 92 to 1472 um at 109 uA gave 0.172 to 0.128 V), while the reference's vsg of 0.40 V had to hold both its lower device and its cascode, and VBCS at 0.76 V left 0.32 V for two PMOS devices.
+3. The bias was rebuilt for the 1.08 V supply. The PMOS reference is a plain diode, the CS copies are single devices and the gain switch acts on the switched copy's gate, and only the follower line keeps its cascode, with R_pcas at 37 um. M1 grew to 2 x 26 fingers with a 2.5 um replica and the CG copy fell to 41 fingers, so M1 runs at 4.3 mA and a lower current density, and VBCG leaves room for its PMOS. A cascoded CS replica (a copy of M2c over the replica, to put the replica's drain where M2's sits) was tried too and dropped, because at 1.32 V VBCS sits below M2's drain and the replica cascode left saturation (-116 mV at ff_cold). The extracted core now has at least 79 mV at every corner (MP_sf at ss_hot), and 47 mV at the ss crossing with bcs passives led to R_pcas at 37 rather than 33 um.
+
+The CS replica therefore still sits at VBCS (0.6 to 0.76 V) while M2's drain sits at 0.4 V at 1.08 V and 0.8 V at 1.32 V. The CS current is 3.2 to 4.2 mA over the corners (power bench of the sign-off run).
+
+Function bench run time
+-----------------------
+
+With every RF finger a device, the extracted core holds about 600 devices, and the function bench at tt ran for over 11 minutes without finishing. Two things set the step count. ngspice caps every time step at the print step unless a maximum step is given, so the 4 ps print step forced 87,500 steps through the whole wake-up. The behavioural mixers that formed the quadrature products in the deck also made each step about six times slower. The products are now formed from the saved output after the run, and the step is capped at 10 ps. The bench takes about 5 minutes a corner and reads 22.76 dB on an earlier extracted core, where 25 ps gave 22.97 dB and S21 at 6 GHz from the sp bench was 22.77 dB.
+
 
 Where the circuit differs from the architecture
 -----------------------------------------------
@@ -77,22 +124,25 @@ The budgets of the architecture were targets for the first cut. The circuit diff
      - Circuit
    * - CG, CS, follower current at tt
      - 4.0, 3.5, 4.5 mA
-     - 5.1, 3.7, 3.2 mA
+     - 4.3, 3.8, 3.5 mA (the last with the bias block's 0.36 mA, 3.8 mA together)
    * - Supply power at tt
      - 14.9 mW
-     - 14.9 mW
+     - 14.3 mW
    * - Ls1 and its DC drop
      - 50 to 90 mV
-     - 5.6 nH, about 0.11 V
+     - 5.6 nH, 0.09 V at tt
    * - Low-gain CS current
      - half
-     - 0.38 of the high-gain current
+     - 0.4 of the high-gain current
    * - Total shunt Rsh at tt
      - not set
      - about 44 ohm, with a 2 pF block and a 44 um switch
    * - Cascode gate of M2c
      - from the bias block
      - VDD through 5.6 kohm, decoupled in the core, because the bias block has no headroom for it
-   * - CG bias line
+   * - Bias mirror
      - cascode mirror
-     - plain PMOS mirror, because VBCG sits near 0.9 V at ss_cold
+     - NMOS cascode turnaround, a plain PMOS diode reference, and a PMOS cascode on the follower line only, because the CG and CS lines have no room for two PMOS devices at 1.08 V
+   * - RF devices
+     - many short fingers
+     - 2 um fingers, each written as its own RF device

@@ -25,9 +25,15 @@ def measure(directory):
     s11_high_max, _ = worst(freq_high, s11_high, "max")
     s11_low_max, _ = worst(freq_low, s11_low, "max")
 
-    # Gain step
+    # Gain step, judged at 6 GHz and printed at the band edges too
     s21_high_step = value_at(freq_high, s21_high, STEP_FREQUENCY_HZ)
     s21_low_step = value_at(freq_low, s21_low, STEP_FREQUENCY_HZ)
+    edge_figures = []
+    for label, frequency in (("3g1", BAND_LOW_HZ), ("8g", BAND_HIGH_HZ)):
+        low = value_at(freq_low, s21_low, frequency)
+        high = value_at(freq_high, s21_high, frequency)
+        edge_figures += [cli.figure(f"s21_lg_{label}_db", low),
+                         cli.figure(f"step_{label}_db", high - low)]
 
     # Stability over the whole sweep
     k_high = float(np.min(rollett_k(s_high)))
@@ -43,6 +49,7 @@ def measure(directory):
         cli.figure("s21_hg_6g_db", s21_high_step),
         cli.figure("s21_lg_6g_db", s21_low_step),
         cli.figure("step_6g_db", s21_high_step - s21_low_step),
+        *edge_figures,
         cli.figure("s11_hg_max_db", s11_high_max),
         cli.figure("s11_lg_max_db", s11_low_max),
         cli.figure("k_hg_min", k_high),

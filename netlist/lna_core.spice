@@ -23,10 +23,17 @@ xcbyp_casc VCASC VSS cap_cmim w=36.5u l=36.5u
 xcdec1 VDD VSS cap_cmim w=80u l=80u
 xcdec2 VDD VSS cap_cmim w=80u l=80u
 
-* wire loads
+* wire loads between the leaves
+* Each drawn leaf carries its own wiring in its extraction. These are the
+* runs from leaf to leaf and out to the coil pads.
 cw_rfin RFIN VSS 20f
-cw_x X VSS 10f
+cw_x X VSS 25f
 cw_xc XC VSS 10f
-cw_outi OUTI VSS 10f
+cw_g2 G2 VSS 10f
+cw_y Y VSS 10f
+cw_outi OUTI VSS 20f
 cw_rfout RFOUT VSS 15f
+cw_vbcg VBCG VSS 10f
+cw_vbcs VBCS VSS 10f
+cw_vbsf VBSF VSS 10f
 .ends lna_core

@@ -176,6 +176,12 @@ EXPECTED = {
     "s21_hg_6g_db": 16.0,
     "s21_lg_6g_db": 5.5,
     "step_6g_db": 10.5,
+
+    # Low gain and step at the band edges, 2 and 3 dB against 12 and 13 dB
+    "s21_lg_3g1_db": 2.0,
+    "step_3g1_db": 10.0,
+    "s21_lg_8g_db": 3.0,
+    "step_8g_db": 10.0,
     "s11_hg_max_db": -8.0,
     "s11_lg_max_db": -7.5,
 

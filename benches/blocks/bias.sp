@@ -17,22 +17,22 @@ xbias iref gain pd vbcg vbcs vbsf vdd_bias 0 lna_bias
 * CG stage M1, Ld1 and Ls1 as their DC resistance with the TopMetal2 coefficient
 vcg vdd_rf cg_supply 0
 rld1 cg_supply cg_drain 27.9 tc1=3.8e-3
-xm1a cg_drain vbcg rfin 0 sg13_lv_nmos w=42u l=0.13u ng=21 rfmode=1
-xm1b cg_drain vbcg rfin 0 sg13_lv_nmos w=42u l=0.13u ng=21 rfmode=1
+xm1a cg_drain vbcg rfin 0 sg13_lv_nmos w=52u l=0.13u ng=26 rfmode=1
+xm1b cg_drain vbcg rfin 0 sg13_lv_nmos w=52u l=0.13u ng=26 rfmode=1
 rls1 rfin 0 21.1 tc1=3.8e-3
 xcbcg vbcg 0 cap_cmim w=57.7e-6 l=57.7e-6
 
 * CS stage M2 under its cascode, gate through its bias resistor
 vcs vdd_rf cs_supply 0
 rld2 cs_supply cs_drain 13.6 tc1=3.8e-3
-xm2c cs_drain vdd cs_mid 0 sg13_lv_nmos w=68u l=0.13u ng=34 rfmode=1
+xm2c cs_drain vdd cs_mid 0 sg13_lv_nmos w=102u l=0.13u ng=51 rfmode=1
 xrbcs vbcs cs_gate 0 rppd w=0.5e-6 l=74.7e-6
 xm2 cs_mid cs_gate cs_source 0 sg13_lv_nmos w=68u l=0.13u ng=34 rfmode=1
 rls2 cs_source 0 0.49 tc1=3.8e-3
 
 * follower sink M4, drain held at the output level
 vsf sf_drain 0 0.36
-xm4 sf_drain vbsf 0 0 sg13_lv_nmos w=48u l=0.2u ng=24
+xm4 sf_drain vbsf 0 0 sg13_lv_nmos w=144u l=0.2u ng=72
 
 .control
 tran 2n 10u

@@ -1,0 +1,82 @@
+# lna_cg: common-gate input device M1, two mirrored halves of 26 fingers
+
+source [file join [file dirname [info script]] lib.tcl]
+drc off
+snap internal
+
+set fingers 26
+set pitch 0.51
+set half_width [expr {6.325 + ($fingers - 21) * $pitch / 2}]
+set strip_half 0.13
+
+# Vias off in the generator: its Metal2 gate bar would short the drain combs
+set half [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2.0 l 0.13 nf $fingers \
+    guard 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
+load lna_cg
+
+# Halves abut, with the sources at the outer edges and the drains meeting in the middle
+set left_x [expr {-$half_width}]
+set right_x $half_width
+place $half M1A $left_x 0
+place $half M1B $right_x 0 1
+
+# Source and drain combs, each on its own half of the strips to keep the
+# Metal2 coupling between RFIN and X low. Gate pads sit between the combs,
+# above the sources and below the drains, away from the ends of the gate bars.
+set drain_top 2.3
+set source_bottom -2.3
+set drains {}
+set sources {}
+set pads {}
+foreach center [list $left_x $right_x] parity {0 1} {
+    for {set strip 0} {$strip <= $fingers} {incr strip} {
+        set x [expr {$center + ($strip - $fingers / 2.0) * $pitch}]
+        set inner [expr {$strip > 0 && $strip < $fingers}]
+        if {$strip % 2 == $parity} {
+            lappend sources $x
+            via1 [expr {$x - 0.1}] -0.85 [expr {$x + 0.1}] -0.05
+            rect metal2 [expr {$x - $strip_half}] $source_bottom [expr {$x + $strip_half}] 0
+            if {$inner} {
+                lappend pads $x 1
+            }
+        } else {
+            lappend drains $x
+            via1 [expr {$x - 0.1}] 0.05 [expr {$x + 0.1}] 0.85
+            rect metal2 [expr {$x - $strip_half}] 0 [expr {$x + $strip_half}] $drain_top
+            if {$inner} {
+                lappend pads $x -1
+            }
+        }
+    }
+}
+
+foreach {x row} $pads {
+    set bottom [expr {$row > 0 ? 1.115 : -1.615}]
+    rect metal2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.5}]
+    set y [expr {$row * 1.22}]
+    via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    set y [expr {$row * 1.365}]
+    via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+}
+
+# Gate bus, a Metal3 frame round both halves
+set frame_x [expr {2 * $half_width + 1.0}]
+rect metal3 [expr {-$frame_x}] 1.2 $frame_x 1.55
+rect metal3 [expr {-$frame_x}] -1.55 $frame_x -1.2
+rect metal3 [expr {-$frame_x}] -1.55 [expr {-$frame_x + 1.0}] 1.55
+rect metal3 [expr {$frame_x - 1.0}] -1.55 $frame_x 1.55
+
+# Drain and source buses, 2 um of Metal2
+set drain_left [expr {[lindex [lsort -real $drains] 0] - $strip_half}]
+set drain_right [expr {[lindex [lsort -real $drains] end] + $strip_half}]
+set source_left [expr {[lindex [lsort -real $sources] 0] - $strip_half}]
+set source_right [expr {[lindex [lsort -real $sources] end] + $strip_half}]
+
+pin X metal2 $drain_left $drain_top $drain_right [expr {$drain_top + 2.0}]
+pin RFIN metal2 $source_left [expr {$source_bottom - 2.0}] $source_right $source_bottom
+pin VBCG metal3 [expr {-$frame_x}] -1.55 [expr {-$frame_x + 1.0}] 1.55
+
+# Guard rings joined on Metal1
+pin VSS metal1 -0.38 -1.67 0.38 1.67
+
+finish
