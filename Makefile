@@ -28,7 +28,7 @@ layout: $(LAYOUTS)
 
 build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/res_markers.py
 	@mkdir -p build/gds/magic
-	@rm -f build/gds/magic/$*.gds
+	@rm -f $@ build/gds/magic/$*.gds
 	MAGIC_GDS=build/gds/magic/$*.gds magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/magic/$*.log 2>&1
 	@test -s build/gds/magic/$*.gds || { tail -n 20 build/gds/magic/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/res_markers.py build/gds/magic/$*.gds $@

@@ -50,19 +50,19 @@ The LNA's rows use its sp, noise and headroom benches. The block rows are those 
      - ff_wcs
    * - S21 minimum, high gain (dB)
      - at least 10
-     - 14.77
-     - 13.86
-     - 11.69
-     - 18.05
+     - 14.76
+     - 13.85
+     - 11.67
+     - 18.03
    * - S11 maximum, high / low gain (dB)
      - at most -7
-     - -10.53 / -10.28
-     - -11.41 / -10.92
-     - -12.99 / -12.24
-     - -8.80 / -8.58
+     - -10.55 / -10.29
+     - -11.42 / -10.93
+     - -13.01 / -12.24
+     - -8.82 / -8.59
    * - Gain step at 6 GHz (dB)
      - 8 to 12
-     - 8.97
+     - 8.96
      - 9.51
      - 9.22
      - 9.66
@@ -75,9 +75,9 @@ The LNA's rows use its sp, noise and headroom benches. The block rows are those 
    * - Rollett K minimum, high / low gain
      - above 1
      - 5.3 / 79
-     - 9.8 / 92
-     - 12.2 / 100
-     - 3.5 / 66
+     - 9.6 / 91
+     - 12.0 / 99
+     - 3.5 / 65
    * - \|delta\| maximum, high / low gain
      - below 1
      - 0.67 / 0.67
@@ -86,7 +86,7 @@ The LNA's rows use its sp, noise and headroom benches. The block rows are those 
      - 0.69 / 0.69
    * - Smallest vds less vdsat (mV)
      - at least 50
-     - 81.5
+     - 81.4
      - 87.9
      - 67.8
      - 170.5
@@ -140,24 +140,24 @@ Command: ``make mismatch``, which runs ``signoff sim signoff/lna.toml sp --corne
      - Range over 100 samples
      - Sigma
    * - S21 minimum, 3.1 to 8.0 GHz, high gain (dB)
-     - 15.35
-     - 14.74 to 15.94
-     - 0.23
-   * - Gain step at 6 GHz (dB)
-     - 9.72
-     - 9.16 to 10.60
-     - 0.26
-   * - S11 maximum, high gain (dB)
-     - -10.51
-     - -11.13 to -9.93
+     - 15.33
+     - 14.68 to 16.11
      - 0.25
+   * - Gain step at 6 GHz (dB)
+     - 9.71
+     - 9.02 to 10.36
+     - 0.25
+   * - S11 maximum, high gain (dB)
+     - -10.53
+     - -10.97 to -10.02
+     - 0.21
    * - S11 maximum, low gain (dB)
      - -10.17
-     - -10.69 to -9.64
-     - 0.21
+     - -10.54 to -9.73
+     - 0.17
    * - Low-gain S21 at 6 GHz (dB)
-     - 7.68
-     - 6.22 to 8.83
-     - 0.49
+     - 7.67
+     - 6.42 to 9.30
+     - 0.53
 
-Every sample meets the specification's rows. The stretch S11 of -10 dB, which is judged at nominal, is missed by some samples in both ranges.
+Every sample meets the specification's rows. The stretch S11 of -10 dB, which is judged at nominal, holds in every sample in the high-gain range and is missed by some in the low-gain range.

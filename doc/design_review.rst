@@ -111,6 +111,13 @@ The first cut of the whole circuit was read as netlists, schematics and waveform
 Recorded runs
 -------------
 
-Finding 11 is covered by a run outside CI, ``make open-pins``, which powers the IP up with PD and GAIN undriven (200 fF of board trace on each) and reads the bench 380 to 400 ns later, on the extracted core. At tt it gave PD at 1.02 V and GAIN at 0.98 V, so the IP is powered down, with a supply current of 1.5 uA, all three bias lines under 50 uV and the IREF pin at 34 mV.
+Finding 11 is covered by a run outside CI, ``make open-pins``, which powers the IP up with PD and GAIN undriven (200 fF of board trace on each) and reads the bench 380 to 400 ns later, on the extracted core. At tt it gave PD at 1.15 V and GAIN at 1.15 V, so the IP is powered down, with a supply current of 0.58 uA, all three bias lines under 30 uV and the IREF pin at 34 mV.
+
+The redrawn schematics of finding 16 were checked against the first cut by netlisting the first cut's schematics again with xschem and comparing sorted device lines, with each finger array folded into one line. 41 device lines are identical. The others differ only by the repairs.
+
+- The wire-load capacitors of every leaf are gone, and the loads between leaves now sit in the core netlist.
+- M1, M2, M2c and M3 are finger arrays (finding 13). M1 is 104 um wide in place of 84 um, M2c 102 um in place of 68 um, M3 88 um in place of 44 um and M4 144 um in place of 48 um (finding 14).
+- Rd2 is 1.2 um long in place of 2.73 um, for the low-gain linearity.
+- In lna_bias the cascodes of the reference and of both CS copies are gone, the reference is a diode, the gain switch drives the switched CS copy's gate (pgate_gain in place of pcas_gain), the CG copy has 41 fingers in place of 46, the CG replica is 2.5 um wide, the follower replica 3 um, and R_pcas is 37 um long (finding 14).
 
 The crossings and the long mismatch run are recorded in Crossings and mismatch.

@@ -24,7 +24,7 @@ Low-gain linearity with too much gain
 
 With a high-gain S21 of 22 dB at 6 GHz, a scratch two-tone run in the low-gain range (tones at 5.9 and 6.1 GHz, -30 dBm each) gave an IIP3 of -10 dBm against the -5 dBm limit. The follower and the CS load set it. Rd2 was lowered to about 450 ohm and the follower current raised, which brought the same estimate to about -3.5 dBm.
 
-The finger-by-finger RF devices (see below) cut the gate resistance and raised the gain again, to 22.7 dB at 6 GHz at tt. A two-tone run of the whole schematic at tt in the low-gain range, same tones, then gave -6.1 dBm. Rd2 was lowered from 390 to 180 ohm, which flattens the CS load. The same run then gave -2.9 dBm, and high-gain S21 at 6 GHz fell to 17.4 dB at tt on the extracted core, with its minimum over the band at 13.0 dB at ss_hot. An intermediate 250 ohm gave -4.2 dBm. On the extracted core, whose gain sits about 1.5 dB above the schematic's in the low-gain range, the same run gave -4.4 dBm with 180 ohm and -3.7 dBm with 150 ohm, where the high-gain S21 minimum at ss_hot fell to 12.3 dB. The circuit keeps 180 ohm, so the margin to -5 dBm is thin. These runs used a scratch two-tone deck (the whole IP started at its operating point, tones from a 50 ohm source, amplitudes from the output over 10 to 30 ns) on a copy of the project. The IIP3 row itself is judged on the Verilog-A model, which is not built yet.
+The finger-by-finger RF devices (see below) cut the gate resistance and raised the gain again, to 22.7 dB at 6 GHz at tt. A two-tone run of the whole schematic at tt in the low-gain range, same tones, then gave -6.1 dBm. Rd2 was lowered from 390 to 180 ohm, which flattens the CS load. The same run then gave -2.9 dBm, and high-gain S21 at 6 GHz fell to 17.4 dB at tt on the extracted core, with its minimum over the band at 13.0 dB at ss_hot. An intermediate 250 ohm gave -4.2 dBm. On the extracted core, whose gain sits about 1.5 dB above the schematic's in the low-gain range, the same run gave -4.4 dBm with 180 ohm and -3.7 dBm with 150 ohm, where the high-gain S21 minimum at ss_hot fell to 12.3 dB. The circuit keeps 180 ohm, so the margin to -5 dBm is thin. The same schematic run read the products at inner nodes too. The third-order products sit 51 dBc under the tones at X, 59 to 62 dBc at the CS gate, 60 to 67 dBc at Y and 54 to 55 dBc at RFOUT, so the follower and the CG stage set the low-gain IIP3 rather than the CS stage. More follower current is the next lever, and the supply power at tt leaves about 2.7 mW for it. These runs used a scratch two-tone deck (the whole IP started at its operating point, tones from a 50 ohm source, amplitudes from the output over 10 to 30 ns) on a copy of the project. The IIP3 row itself is judged on the Verilog-A model, which is not built yet.
 
 
 Noise figure at ss_hot
@@ -110,6 +110,11 @@ Function bench run time
 
 With every RF finger a device, the extracted core holds about 600 devices, and the function bench at tt ran for over 11 minutes without finishing. Two things set the step count. ngspice caps every time step at the print step unless a maximum step is given, so the 4 ps print step forced 87,500 steps through the whole wake-up. The behavioural mixers that formed the quadrature products in the deck also made each step about six times slower. The products are now formed from the saved output after the run, and the step is capped at 10 ps. The bench takes about 5 minutes a corner and reads 22.76 dB on an earlier extracted core, where 25 ps gave 22.97 dB and S21 at 6 GHz from the sp bench was 22.77 dB.
 
+
+Bias layout too large
+---------------------
+
+The first drawing of lna_bias put the PMOS mirror in one row about 190 um long and ran every output net on its own Metal3 track across the whole cell. It passed DRC and LVS but took 242 x 80 um (18666 um2) with 2.2 pF of wiring. The mirror is now four interdigitated rows of two-finger units with a dummy at each row end, every device spread over all four rows so that its centroid sits within 0.5 um of the array centre (measured from the GDS), and each net's track spans only its own terminals. The cell is 6032 um2 with 976 fF of wiring (LVS and extraction figures of its own sign-off run), and the CG current row reads the same at every corner. Two traps met on the way are worth knowing. End fingers of a comb tied as dummies on a signal net were kept by LVS as extra devices, so the dummies are separate units tied wholly to the ring. And the Makefile left an old GDS in place when Magic failed, so a broken script once passed on the stale file. The rule now deletes the target first.
 
 Where the circuit differs from the architecture
 -----------------------------------------------

@@ -97,3 +97,31 @@ proc strips {center_x center_y fingers pitch up top bottom {strip_half 0.13}} {
     }
     return [list $rising $falling]
 }
+
+# NMOS of 2 um fingers in its guard ring, gates joined. The generator's vias are
+# off, because its Metal2 gate bar would short the drain combs drawn over it.
+proc finger_nmos {fingers length} {
+    return [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2.0 l $length nf $fingers \
+        guard 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
+}
+
+# Gate pads from Metal1 up to Metal3 on the gate bars of the rows given (1 top,
+# -1 bottom), each between the strips that leave on the other side. The outer
+# strips of the device get none.
+proc gate_pads {center_x center_y fingers pitch rising falling rows} {
+    set edge [expr {$fingers / 2.0 * $pitch}]
+    foreach row $rows {
+        set pads [expr {$row > 0 ? $falling : $rising}]
+        foreach x $pads {
+            if {abs(abs($x - $center_x) - $edge) < 0.01} {
+                continue
+            }
+            set y0 [expr {$center_y + ($row > 0 ? 1.115 : -1.615)}]
+            rect metal2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y0 + 0.5}]
+            set y [expr {$center_y + $row * 1.22}]
+            via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+            set y [expr {$center_y + $row * 1.365}]
+            via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+        }
+    }
+}

@@ -9,9 +9,7 @@ set pitch 0.51
 set half_width [expr {6.325 + ($fingers - 21) * $pitch / 2}]
 set strip_half 0.13
 
-# Vias off in the generator: its Metal2 gate bar would short the drain combs
-set half [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2.0 l 0.13 nf $fingers \
-    guard 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
+set half [finger_nmos $fingers 0.13]
 load lna_cg
 
 # Halves abut, with the sources at the outer edges and the drains meeting in the middle

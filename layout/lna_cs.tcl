@@ -10,11 +10,8 @@ set rg2_bars 6
 set pitch 0.51
 set strip_half 0.13
 
-# Vias off in the generator: its Metal2 gate bar would short the drain combs
-set m2_cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2.0 l 0.13 nf $m2_fingers \
-    guard 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
-set m2c_cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2.0 l 0.13 nf $m2c_fingers \
-    guard 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
+set m2_cell [finger_nmos $m2_fingers 0.13]
+set m2c_cell [finger_nmos $m2c_fingers 0.13]
 set rd2_length 1.2
 set rd2_cell [magic::gencell_makecell sg13g2::rppd w 2.0 l $rd2_length bar 0]
 set rcasc_cell [magic::gencell_makecell sg13g2::rppd w 0.5 l 10.5 bar 0]
@@ -25,19 +22,7 @@ load lna_cs
 proc gate_frame {center_x center_y fingers rising falling} {
     global pitch
     set edge [expr {$fingers / 2.0 * $pitch}]
-    foreach row {1 -1} pads [list $falling $rising] {
-        foreach x $pads {
-            if {abs(abs($x - $center_x) - $edge) < 0.01} {
-                continue
-            }
-            set y0 [expr {$center_y + ($row > 0 ? 1.115 : -1.615)}]
-            rect metal2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y0 + 0.5}]
-            set y [expr {$center_y + $row * 1.22}]
-            via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-            set y [expr {$center_y + $row * 1.365}]
-            via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        }
-    }
+    gate_pads $center_x $center_y $fingers $pitch $rising $falling {1 -1}
     set outer [expr {$edge + 0.69 + 1.3}]
     set left [expr {$center_x - $outer}]
     set right [expr {$center_x + $outer}]

@@ -10,11 +10,8 @@ set m3_pitch 0.51
 set m4_pitch 0.58
 set strip_half 0.13
 
-# Vias off in the generator: its Metal2 gate bar would short the drain combs
-set m3_cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2.0 l 0.13 nf $m3_fingers \
-    guard 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
-set m4_cell [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2.0 l 0.2 nf $m4_fingers \
-    guard 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
+set m3_cell [finger_nmos $m3_fingers 0.13]
+set m4_cell [finger_nmos $m4_fingers 0.2]
 load lna_sf
 
 # Gate pads up to Metal3 bars on the chosen gate bars, between the strips that leave that side
@@ -23,19 +20,8 @@ proc gate_bars {center_x center_y fingers pitch rising falling rows} {
     set outer [expr {$edge + 0.69 + 1.3}]
     set left [expr {$center_x - $outer}]
     set right [expr {$center_x + $outer}]
+    gate_pads $center_x $center_y $fingers $pitch $rising $falling $rows
     foreach row $rows {
-        set pads [expr {$row > 0 ? $falling : $rising}]
-        foreach x $pads {
-            if {abs(abs($x - $center_x) - $edge) < 0.01} {
-                continue
-            }
-            set y0 [expr {$center_y + ($row > 0 ? 1.115 : -1.615)}]
-            rect metal2 [expr {$x - 0.15}] $y0 [expr {$x + 0.15}] [expr {$y0 + 0.5}]
-            set y [expr {$center_y + $row * 1.22}]
-            via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-            set y [expr {$center_y + $row * 1.365}]
-            via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-        }
         set y [expr {$center_y + $row * 1.2}]
         rect metal3 $left $y $right [expr {$y + $row * 0.35}]
     }

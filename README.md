@@ -19,23 +19,23 @@ Every figure below comes from the extracted layout of the five drawn leaves, wit
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| S21 minimum, 3.1 to 8.0 GHz, high gain (dB) | at least 10 | 15.3 | 13.0 | 15.3 | 16.8 | met |
+| S21 minimum, 3.1 to 8.0 GHz, high gain (dB) | at least 10 | 15.3 | 13.0 | 15.3 | 16.7 | met |
 | S11 maximum over the band, high gain (dB) | at most -7 | -10.5 | -11.9 | -10.1 | -9.6 | met |
 | S11 maximum over the band, low gain (dB) | at most -7 | -10.2 | -11.3 | -9.9 | -9.3 | met |
 | Gain step at 6 GHz (dB) | 8 to 12 | 9.7 | 9.0 | 8.9 | 9.8 | met |
 | Noise figure maximum, 3.1 to 8.0 GHz, high gain (dB) | at most 5.0 | 2.87 | 3.79 | 2.38 | 2.22 | met |
-| Rollett K minimum, 0.1 to 30 GHz, high / low gain | above 1 | 6.2 / 78 | 14 / 137 | 5.8 / 93 | 2.8 / 45 | met |
+| Rollett K minimum, 0.1 to 30 GHz, high / low gain | above 1 | 6.1 / 77 | 14 / 137 | 5.8 / 93 | 2.7 / 44 | met |
 | \|delta\| maximum, 0.1 to 30 GHz, high / low gain | below 1 | 0.64 / 0.64 | 0.59 / 0.59 | 0.67 / 0.67 | 0.68 / 0.68 | met |
 | Supply power, high gain (mW) | at most 17 at tt | 14.3 | 11.9 | 11.6 | 16.8 | met (tt only) |
 | Transient gain at 6 GHz after PD release (dB) | at least 10 | 17.5 | 15.1 | 17.7 | 18.8 | met |
 | IREF pin voltage (V) | at most 0.85 | 0.43 | 0.47 | 0.48 | 0.40 | met |
-| Smallest vds less vdsat, conducting MOS (mV) | at least 50 | 126 | 79 | 82 | 103 | met |
+| Smallest vds less vdsat, conducting MOS (mV) | at least 50 | 119 | 79 | 82 | 126 | met |
 | IIP3 at 6 GHz, low gain (dBm) | at least -5 at tt | not built | | | | open, model |
 | Model against transistors, S21 at 6 GHz (dB) | at most 1 | not built | | | | open, model |
 | Noise figure at tt, stretch (dB) | at most 4.0 | 2.87 | | | | met (stretch) |
 | S11 at tt, stretch, high / low gain (dB) | at most -10 | -10.5 / -10.2 | | | | met (stretch) |
 
-The headroom figure is the project's own row. It takes vds less vdsat of every MOS that carries more than 0.2 uA, from a transient 370 ns after PD release, and the bench names the device that sets it (MP_sf, the follower line's PMOS copy, at ss_hot). Ten mismatch samples at tt give a high-gain S21 minimum of 14.99 to 15.81 dB and a gain step of 9.32 to 10.01 dB.
+The headroom figure is the project's own row. It takes vds less vdsat of every MOS that carries more than 0.2 uA, from a transient 370 ns after PD release, and the bench names the device that sets it (MP_sf, the follower line's PMOS copy, at ss_hot). Ten mismatch samples at tt give a high-gain S21 minimum of 15.07 to 15.58 dB and a gain step of 9.54 to 9.94 dB.
 
 Other figures of the same run:
 
@@ -47,10 +47,10 @@ Other figures of the same run:
 | S21 maximum over the band, high gain (dB) | 20.2 | 17.3 | 20.9 | 22.2 |
 | Band where high-gain S21 is 10 dB or more (GHz) | 2.24 to 9.06 | 2.41 to 8.73 | 2.23 to 9.00 | 2.15 to 9.27 |
 | CG current, in Ls1 (mA) | 4.28 | 4.15 | 4.15 | 4.42 |
-| CS current, in Ls2 (mA) | 3.77 | 3.33 | 3.16 | 4.22 |
+| CS current, in Ls2 (mA) | 3.78 | 3.34 | 3.19 | 4.22 |
 | Follower and bias current, the rest (mA) | 3.82 | 3.52 | 3.42 | 4.09 |
 | RFIN DC level (V) | 0.090 | 0.107 | 0.072 | 0.077 |
-| Supply current in power-down (uA) | 7.6 | 8.3 | 7.9 | 6.2 |
+| Supply current in power-down (uA) | 7.5 | 8.2 | 7.9 | 6.2 |
 
 The low-gain range is narrow-band. Its S21 peaks near 6 GHz, where the step row is stated and holds, and the step grows to about 20 dB at both band edges, because the shunt at X pulls the CG tank's resistance under the CS input resistance and the two conjugate-match peaks merge. The supply power of 16.8 mW at ff_cold is at 1.32 V, and the limit applies at 1.2 V and tt. A scratch two-tone run of the extracted core at tt in the low-gain range (tones at 5.9 and 6.1 GHz, -30 dBm each) gave an IIP3 of about -4.4 dBm, close to the -5 dBm limit. It is an estimate only, because the row is judged on the model, and the failure notes say how it moves with Rd2.
 
@@ -64,8 +64,8 @@ The five leaves are drawn, each signed off in its own configuration (signoff/lna
 | lna_cs | M2 under M2c, Rd2, the gate and cascode feeds | 769 | gain into 200 ohm 4.3 dB (min 3.3), ss_cold |
 | lna_sf | M3 over M4 | 560 | gain into 50 ohm -7.35 dB (min -8), ss_cold |
 | lna_gsw | Rsh, its 2 pF block, the switch and its gate filter | 3861 | switch on-resistance 20.8 ohm (max 30), ss_hot |
-| lna_bias | mirrors, replicas, power-down and gain logic | 18666 | CG current 4.17 to 4.44 mA (3.85 to 4.75) |
-| core | the leaves, plus 21400 um2 of cap_cmim coupling, bypass and decoupling capacitors that are not drawn | 24135 drawn | |
+| lna_bias | mirrors, replicas, power-down and gain logic | 6032 | CG current 4.17 to 4.44 mA (3.85 to 4.75) |
+| core | the leaves, plus 21400 um2 of cap_cmim coupling, bypass and decoupling capacitors that are not drawn | 11501 drawn | |
 
 The coils are lumped models and sit outside the core. The layout pictures are doc/layout_CELL.png, written by `make layout-png`.
 
@@ -100,7 +100,7 @@ Runs recorded outside CI, in Crossings and mismatch and in the design review:
 | GAIN | input | CMOS, static | 1 selects the high-gain range, 0 the low-gain range; pulled to 1 by about 1 uA |
 | PD | input | CMOS, static | 1 powers the IP down; pulled to 1 by about 1 uA |
 
-After PD is released, the CG current reaches 95 % of its final value in 157 ns and the CS current in 281 ns at tt, and the CS current takes up to 334 ns at ss_cold (power bench, wake_cg_ns and wake_cs_ns, from the coil currents). The power and headroom benches therefore read the IP 370 to 400 ns after the release. The function bench reads it from 320 to 340 ns, and its gain_drift_db, the change between two 10 ns windows, stays under 0.04 dB at every corner.
+After PD is released, the CG current reaches 95 % of its final value in 142 ns and the CS current in 268 ns at tt, and the CS current takes up to 320 ns at ss_cold (power bench, wake_cg_ns and wake_cs_ns, from the coil currents). The power and headroom benches therefore read the IP 370 to 400 ns after the release. The function bench reads it from 320 to 340 ns, and its gain_drift_db, the change between two 10 ns windows, stays under 0.04 dB at every corner.
 
 ## Tools
 
