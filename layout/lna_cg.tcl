@@ -25,36 +25,12 @@ set drain_top 2.3
 set source_bottom -2.3
 set drains {}
 set sources {}
-set pads {}
 foreach center [list $left_x $right_x] parity {0 1} {
-    for {set strip 0} {$strip <= $fingers} {incr strip} {
-        set x [expr {$center + ($strip - $fingers / 2.0) * $pitch}]
-        set inner [expr {$strip > 0 && $strip < $fingers}]
-        if {$strip % 2 == $parity} {
-            lappend sources $x
-            via1 [expr {$x - 0.1}] -0.85 [expr {$x + 0.1}] -0.05
-            rect metal2 [expr {$x - $strip_half}] $source_bottom [expr {$x + $strip_half}] 0
-            if {$inner} {
-                lappend pads $x 1
-            }
-        } else {
-            lappend drains $x
-            via1 [expr {$x - 0.1}] 0.05 [expr {$x + 0.1}] 0.85
-            rect metal2 [expr {$x - $strip_half}] 0 [expr {$x + $strip_half}] $drain_top
-            if {$inner} {
-                lappend pads $x -1
-            }
-        }
-    }
-}
-
-foreach {x row} $pads {
-    set bottom [expr {$row > 0 ? 1.115 : -1.615}]
-    rect metal2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.5}]
-    set y [expr {$row * 1.22}]
-    via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    set y [expr {$row * 1.365}]
-    via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
+    lassign [strips $center 0 $fingers $pitch [expr {1 - $parity}] $drain_top $source_bottom \
+        $strip_half] rising falling
+    lappend drains {*}$rising
+    lappend sources {*}$falling
+    gate_pads $center 0 $fingers $pitch $rising $falling {1 -1}
 }
 
 # Gate bus, a Metal3 frame round both halves

@@ -7,8 +7,7 @@ snap internal
 # The generator stops cap_cmim at 30 um a side, the kit's own PCell allows far more
 set shunt_res [magic::gencell_makecell sg13g2::rppd w 10 l 0.86 bar 0]
 set block_cap [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5 wmax 40 lmax 40]
-set switch [magic::gencell_makecell sg13g2::sg13_lv_nmos w 2.0 l 0.13 nf 22 \
-    guard 1 conn_gates 1 viagate 0 viasrc 0 viadrn 0]
+set switch [finger_nmos 22 0.13]
 set keep_res [magic::gencell_makecell sg13g2::rhigh w 0.5 l 16 bar 0]
 set gate_res [magic::gencell_makecell sg13g2::rhigh w 0.5 l 6.7 bar 0]
 set gate_cap [magic::gencell_makecell sg13g2::cap_cmim w 18 l 18]
@@ -40,31 +39,8 @@ rect metal6 -4.82 17.0 4.82 22.52
 set fingers 22
 set pitch 0.51
 set y0 -24.5
-set pads {}
-for {set strip 0} {$strip <= $fingers} {incr strip} {
-    set x [expr {($strip - $fingers / 2.0) * $pitch}]
-    set inner [expr {$strip > 0 && $strip < $fingers}]
-    if {$strip % 2 == 0} {
-        via1 [expr {$x - 0.1}] [expr {$y0 - 0.85}] [expr {$x + 0.1}] [expr {$y0 - 0.05}]
-        rect metal2 [expr {$x - 0.13}] -29.5 [expr {$x + 0.13}] $y0
-        if {$inner} {
-            lappend pads $x 1
-        }
-    } else {
-        via1 [expr {$x - 0.1}] [expr {$y0 + 0.05}] [expr {$x + 0.1}] [expr {$y0 + 0.85}]
-        rect metal2 [expr {$x - 0.13}] $y0 [expr {$x + 0.13}] -20.3
-        lappend pads $x -1
-    }
-}
-
-foreach {x row} $pads {
-    set bottom [expr {$row > 0 ? $y0 + 1.115 : $y0 - 1.615}]
-    rect metal2 [expr {$x - 0.15}] $bottom [expr {$x + 0.15}] [expr {$bottom + 0.5}]
-    set y [expr {$y0 + $row * 1.22}]
-    via1 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-    set y [expr {$y0 + $row * 1.365}]
-    via2 [expr {$x - 0.1}] [expr {$y - 0.1}] [expr {$x + 0.1}] [expr {$y + 0.1}]
-}
+lassign [strips 0 $y0 $fingers $pitch 1 -20.3 -29.5] rising falling
+gate_pads 0 $y0 $fingers $pitch $rising $falling {1 -1}
 
 rect metal3 -7.58 [expr {$y0 + 1.2}] 7.58 [expr {$y0 + 1.55}]
 rect metal3 -7.58 [expr {$y0 - 1.55}] 7.58 [expr {$y0 - 1.2}]
