@@ -10,8 +10,8 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout layout-png test check signoff sp open-pins crossings mismatch clean
-all: netlists layout
+.PHONY: all netlists layout layout-png model test check signoff sp open-pins crossings mismatch two-tone views plots clean
+all: netlists layout model
 
 netlists: $(NETLISTS)
 
@@ -33,6 +33,13 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/res_markers.py
 	@test -s build/gds/magic/$*.gds || { tail -n 20 build/gds/magic/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/res_markers.py build/gds/magic/$*.gds $@
 
+# Verilog-A model, loaded by the model bench
+model: build/lna.osdi
+
+build/lna.osdi: models/lna.va
+	@mkdir -p build
+	openvaf $< -o $@
+
 layout-png: $(DRAWN:%=doc/layout_%.png)
 
 doc/layout_%.png: build/gds/%.gds layout/render.py
@@ -42,7 +49,7 @@ test: netlists
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off: the open items first, so that each verdict stays the last line
-signoff: netlists layout
+signoff: netlists layout model
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
@@ -64,6 +71,26 @@ crossings: netlists layout
 # recorded outside CI: 100 mismatch samples of the S-parameters at tt
 mismatch: netlists layout
 	signoff sim signoff/lna.toml sp --corner tt --samples 100
+
+# datasheet plots from the folders of the last sign-off run
+plots:
+	$(PYTHON) doc/plots.py --runs build/signoff/lna/spec --out doc
+
+# recorded outside CI: the model's two-tone on the extracted transistors, tt, low gain
+two-tone: netlists layout
+	signoff sim signoff/lna.toml two_tone --corner tt
+
+# Touchstone files of both ranges at each corner, for system simulations
+VIEW_CORNERS := tt ss_hot ss_cold ff_cold
+views: netlists layout
+	@mkdir -p build/views
+	@for corner in $(VIEW_CORNERS); do \
+	    signoff sim signoff/lna.toml sp --corner $$corner >build/views/sp_$$corner.log || exit 1; \
+	    for range in hg lg; do \
+	        cp build/signoff/lna.sim.sp/spec/sp/$$corner/$$range.s2p build/views/lna_$${range}_$$corner.s2p || exit 1; \
+	    done; \
+	done
+	@ls build/views/*.s2p
 
 clean:
 	rm -rf build

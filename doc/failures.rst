@@ -24,7 +24,7 @@ Low-gain linearity with too much gain
 
 With a high-gain S21 of 22 dB at 6 GHz, a scratch two-tone run in the low-gain range (tones at 5.9 and 6.1 GHz, -30 dBm each) gave an IIP3 of -10 dBm against the -5 dBm limit. The follower and the CS load set it. Rd2 was lowered to about 450 ohm and the follower current raised, which brought the same estimate to about -3.5 dBm.
 
-The finger-by-finger RF devices (see below) cut the gate resistance and raised the gain again, to 22.7 dB at 6 GHz at tt. A two-tone run of the whole schematic at tt in the low-gain range, same tones, then gave -6.1 dBm. Rd2 was lowered from 390 to 180 ohm, which flattens the CS load. The same run then gave -2.9 dBm, and high-gain S21 at 6 GHz fell to 17.4 dB at tt on the extracted core, with its minimum over the band at 13.0 dB at ss_hot. An intermediate 250 ohm gave -4.2 dBm. On the extracted core, whose gain sits about 1.5 dB above the schematic's in the low-gain range, the same run gave -4.4 dBm with 180 ohm and -3.7 dBm with 150 ohm, where the high-gain S21 minimum at ss_hot fell to 12.3 dB. The circuit keeps 180 ohm, so the margin to -5 dBm is thin. The same schematic run read the products at inner nodes too. The third-order products sit 51 dBc under the tones at X, 59 to 62 dBc at the CS gate, 60 to 67 dBc at Y and 54 to 55 dBc at RFOUT, so the follower and the CG stage set the low-gain IIP3 rather than the CS stage. More follower current is the next lever, and the supply power at tt leaves about 2.7 mW for it. These runs used a scratch two-tone deck (the whole IP started at its operating point, tones from a 50 ohm source, amplitudes from the output over 10 to 30 ns) on a copy of the project. The IIP3 row itself is judged on the Verilog-A model, which is not built yet.
+The finger-by-finger RF devices (see below) cut the gate resistance and raised the gain again, to 22.7 dB at 6 GHz at tt. A two-tone run of the whole schematic at tt in the low-gain range, same tones, then gave -6.1 dBm. Rd2 was lowered from 390 to 180 ohm, which flattens the CS load. The same run then gave -2.9 dBm, and high-gain S21 at 6 GHz fell to 17.4 dB at tt on the extracted core, with its minimum over the band at 13.0 dB at ss_hot. An intermediate 250 ohm gave -4.2 dBm. On the extracted core, whose gain sits about 1.5 dB above the schematic's in the low-gain range, the same run gave -4.4 dBm with 180 ohm and -3.7 dBm with 150 ohm, where the high-gain S21 minimum at ss_hot fell to 12.3 dB. The circuit keeps 180 ohm, so the margin to -5 dBm is thin. The same schematic run read the products at inner nodes too. The third-order products sit 51 dBc under the tones at X, 59 to 62 dBc at the CS gate, 60 to 67 dBc at Y and 54 to 55 dBc at RFOUT, so the follower and the CG stage set the low-gain IIP3 rather than the CS stage. More follower current is the next lever, and the supply power at tt leaves about 2.7 mW for it. These runs used a scratch two-tone deck (the whole IP started at its operating point, tones from a 50 ohm source, amplitudes from the output over 10 to 30 ns) on a copy of the project. The IIP3 row itself is judged on the Verilog-A model, which reads -4.0 dBm at tt in the sign-off run, and the transistor two-tone of the same window (``make two-tone``, tones at 5.995 and 6.005 GHz) reads -4.3 dBm.
 
 
 Noise figure at ss_hot
@@ -116,6 +116,18 @@ Bias layout too large
 
 The first drawing of lna_bias put the PMOS mirror in one row about 190 um long and ran every output net on its own Metal3 track across the whole cell. It passed DRC and LVS but took 242 x 80 um (18666 um2) with 2.2 pF of wiring. The mirror is now four interdigitated rows of two-finger units with a dummy at each row end, every device spread over all four rows so that its centroid sits within 0.5 um of the array centre (measured from the GDS), and each net's track spans only its own terminals. The cell is 6032 um2 with 976 fF of wiring (LVS and extraction figures of its own sign-off run), and the CG current row reads the same at every corner. Two traps met on the way are worth knowing. End fingers of a comb tied as dummies on a signal net were kept by LVS as extra devices, so the dummies are separate units tied wholly to the ring. And the Makefile left an old GDS in place when Magic failed, so a broken script once passed on the stale file. The rule now deletes the target first.
 
+Model linearity without the square term
+----------------------------------------
+
+The first Verilog-A model gave each transconductor a linear and a cubic term only (i = gm1 v + gm3 v^3), fitted from a DC sweep of each block's output current. Its two-tone at tt in the low-gain range read an IIP3 of +1.0 dBm with a clean 3.0 dB/dB slope, against about -4.4 dBm from the scratch transistor run of the low-gain linearity note. So the cubic terms of the three stages leave out most of the product. It comes from second-order mixing: the square term of each stage makes products at the tone spacing (10 MHz) and near 12 GHz, and the square term mixes them back onto 2f1 - f2 and 2f2 - f1. The model now carries gm2 of each stage from the same fifth-order fit of the same sweep, and reads -4.0 dBm at tt (model bench of the sign-off run), against -4.3 dBm from the transistor two-tone of the same window (``make two-tone``).
+
+Coil form in the Verilog-A model
+--------------------------------
+
+The model first wrote each coil as a voltage contribution on a named branch, V(coil) <+ l ddt(I(coil)). That worked until a resistor from G2 to ground was added for the CS gate's DC path. From then on ngspice's AC analysis gave 55 dB of S21, and the CS transconductance had no effect on it at all, although the operating point was zero everywhere and every parameter was read. Each coil current is now the voltage of its own internal node (1 A per V), with the inductor's equation written as a current balance on that node. With the same parameters S21 read 17.71 dB at tt against 17.38 dB from the transistors.
+
+The first transient of the model also grew without bound. The CS gate had no DC path then, so the operating point was singular at the inner gate, and the fit had left the transconductance's own phase out of the source admittance, which put -67 fF at S2. With the gate feed of the block (its 1 MHz gate conductance) and the corrected fit, S2 carries +67 fF and the two-tone settles.
+
 Where the circuit differs from the architecture
 -----------------------------------------------
 
@@ -151,3 +163,6 @@ The budgets of the architecture were targets for the first cut. The circuit diff
    * - RF devices
      - many short fingers
      - 2 um fingers, each written as its own RF device
+   * - Model transconductance
+     - cubic
+     - linear, square and cubic terms, because second-order mixing sets most of the low-gain IIP3

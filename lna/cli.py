@@ -31,3 +31,25 @@ def main(prog, description, measure, argv=None):
     for line in lines:
         print(line)
     return 0
+
+
+def command(prog, work):
+    """Entry of a signoff command bench: work(environment) returns the lines to print."""
+    try:
+        environment = {
+            "header": os.environ["SIGNOFF_HEADER"],
+            "netlist": os.environ["SIGNOFF_NETLIST"],
+            "directory": Path(os.environ["SIGNOFF_DIR"]),
+            "temperature": float(os.environ["SIGNOFF_TEMP"]),
+        }
+    except KeyError as error:
+        print(f"{prog}: error: {error.args[0]} is not set", file=sys.stderr)
+        return 1
+    try:
+        lines = work(environment)
+    except MeasurementError as error:
+        print(f"{prog}: error: {error}", file=sys.stderr)
+        return 1
+    for line in lines:
+        print(line)
+    return 0

@@ -1,6 +1,5 @@
 """Saturation margin (vds less vdsat) of every conducting MOS in the LNA, high-gain range."""
 
-import os
 import re
 import subprocess
 import sys
@@ -158,23 +157,11 @@ def measure(found, values):
 
 
 def main():
-    try:
-        header = os.environ["SIGNOFF_HEADER"]
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        directory = Path(os.environ["SIGNOFF_DIR"])
-    except KeyError as error:
-        print(f"lna.headroom: error: {error.args[0]} is not set", file=sys.stderr)
-        return 1
-    try:
-        found, values = run(directory, header, netlist)
-        lines = measure(found, values)
-    except MeasurementError as error:
-        print(f"lna.headroom: error: {error}", file=sys.stderr)
-        return 1
-    for line in lines:
-        print(line)
-    return 0
+    def work(environment):
+        found, values = run(environment["directory"], environment["header"], environment["netlist"])
+        return measure(found, values)
 
+    return cli.command("lna.headroom", work)
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -1,6 +1,7 @@
 """Two-port and noise figures of merit for the LNA testbenches."""
 
 import numpy as np
+import skrf
 
 # Band and limits
 BAND_LOW_HZ = 3.1e9
@@ -32,16 +33,19 @@ def delta(s):
 
 
 def rollett_k(s):
-    s = np.asarray(s)
-    numerator = (1.0 - np.abs(s[..., 0, 0]) ** 2 - np.abs(s[..., 1, 1]) ** 2
-                 + np.abs(delta(s)) ** 2)
-    denominator = 2.0 * np.abs(s[..., 0, 1] * s[..., 1, 0])
+    """Rollett stability factor from scikit-rf, over the leading axes of s."""
+    s = np.asarray(s, dtype=complex)
+    flat = s.reshape(-1, 2, 2)
+    network = skrf.Network(frequency=skrf.Frequency.from_f(np.arange(1.0, len(flat) + 1), unit="hz"),
+                           s=flat)
+    k = network.stability.reshape(s.shape[:-2])
 
-    # A unilateral point (S12 S21 = 0) gives an infinite K, which is a valid answer
-    with np.errstate(divide="ignore", invalid="ignore"):
-        k = numerator / denominator
-    if np.any(np.isnan(k)):
-        raise MeasurementError("Rollett K is undefined where S11, S22 and S12 S21 all vanish")
+    # scikit-rf returns an infinite K wherever S12 S21 = 0, which is right for a
+    # unilateral two-port unless the numerator vanishes too
+    numerator = 1.0 - np.abs(flat[:, 0, 0]) ** 2 - np.abs(flat[:, 1, 1]) ** 2 + np.abs(delta(flat)) ** 2
+    isolated = np.abs(flat[:, 0, 1] * flat[:, 1, 0]) == 0
+    if np.any(isolated & (numerator == 0)):
+        raise MeasurementError("Rollett K is undefined where S12 S21 and its numerator both vanish")
     return k
 
 

@@ -40,6 +40,26 @@ def test_lossless_series_inductor(cases):
     assert db20(s[:, 1, 0]) == pytest.approx([-0.9691, -3.0103, -6.9897], abs=1e-4)
 
 
+def hand_k(s):
+    numerator = 1 - abs(s[0, 0]) ** 2 - abs(s[1, 1]) ** 2 + abs(s[0, 0] * s[1, 1] - s[0, 1] * s[1, 0]) ** 2
+    return numerator / (2 * abs(s[0, 1] * s[1, 0]))
+
+
+@pytest.mark.parametrize("name", ["attenuator_6db.s2p", "unstable.s2p", "series_inductor.s2p"])
+def test_k_from_scikit_rf_against_hand_formula(cases, name):
+    _, s = read_s2p(cases / name)
+    assert rollett_k(s) == pytest.approx([hand_k(point) for point in s], rel=1e-12)
+    assert rollett_k(s[1]) == pytest.approx(hand_k(s[1]), rel=1e-12)
+
+
+def test_k_of_unilateral_and_undefined_points():
+    unilateral = np.array([[0.2, 0.0], [3.0, 0.1]], dtype=complex)
+    assert rollett_k(unilateral) == np.inf
+    undefined = np.array([[1.0, 0.0], [3.0, 0.0]], dtype=complex)
+    with pytest.raises(MeasurementError):
+        rollett_k(undefined)
+
+
 def test_ngspice_attenuator_file(cases, run_ngspice, tmp_path):
     run_ngspice((cases / "attenuator_sp.cir").read_text(), tmp_path)
     freq, s = read_s2p(tmp_path / "hg.s2p")

@@ -15,7 +15,7 @@ This is a low-noise amplifier for the UWB ranging receiver of a wearable health 
 
 ## Results
 
-Every figure below comes from the extracted layout of the five drawn leaves, with the core's capacitors, the wire loads between the leaves and the five coils reattached by netlist/lna_top.spice, in the run `signoff run signoff/lna.toml` on this revision. The run writes them to build/signoff/lna/spec/table.md, and each bench's own figures sit in its run folder there. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the passives at their matching extremes.
+The datasheet, doc/datasheet.rst, states every figure with its source, the plots and the model. Every figure below, except the two model rows, comes from the extracted layout of the five drawn leaves, with the core's capacitors, the wire loads between the leaves and the five coils reattached by netlist/lna_top.spice, in the run `signoff run signoff/lna.toml` on this revision. The run writes them to build/signoff/lna/spec/table.md, and each bench's own figures sit in its run folder there. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the passives at their matching extremes.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
@@ -30,8 +30,8 @@ Every figure below comes from the extracted layout of the five drawn leaves, wit
 | Transient gain at 6 GHz after PD release (dB) | at least 10 | 17.5 | 15.1 | 17.7 | 18.8 | met |
 | IREF pin voltage (V) | at most 0.85 | 0.43 | 0.47 | 0.48 | 0.40 | met |
 | Smallest vds less vdsat, conducting MOS (mV) | at least 50 | 119 | 79 | 82 | 126 | met |
-| IIP3 at 6 GHz, low gain (dBm) | at least -5 at tt | not built | | | | open, model |
-| Model against transistors, S21 at 6 GHz (dB) | at most 1 | not built | | | | open, model |
+| IIP3 at 6 GHz, low gain, model (dBm) | at least -5 at tt | -4.0 | -3.9 | -6.3 | -4.4 | met (tt only) |
+| Model against transistors, S21 at 6 GHz (dB) | at most 1 | 0.33 | 0.24 | 0.28 | 0.45 | met |
 | Noise figure at tt, stretch (dB) | at most 4.0 | 2.87 | | | | met (stretch) |
 | S11 at tt, stretch, high / low gain (dB) | at most -10 | -10.5 / -10.2 | | | | met (stretch) |
 
@@ -52,7 +52,9 @@ Other figures of the same run:
 | RFIN DC level (V) | 0.090 | 0.107 | 0.072 | 0.077 |
 | Supply current in power-down (uA) | 7.5 | 8.2 | 7.9 | 6.2 |
 
-The low-gain range is narrow-band. Its S21 peaks near 6 GHz, where the step row is stated and holds, and the step grows to about 20 dB at both band edges, because the shunt at X pulls the CG tank's resistance under the CS input resistance and the two conjugate-match peaks merge. The supply power of 16.8 mW at ff_cold is at 1.32 V, and the limit applies at 1.2 V and tt. A scratch two-tone run of the extracted core at tt in the low-gain range (tones at 5.9 and 6.1 GHz, -30 dBm each) gave an IIP3 of about -4.4 dBm, close to the -5 dBm limit. It is an estimate only, because the row is judged on the model, and the failure notes say how it moves with Rd2.
+The low-gain range is narrow-band. Its S21 peaks near 6 GHz, where the step row is stated and holds, and the step grows to about 20 dB at both band edges, because the shunt at X pulls the CG tank's resistance under the CS input resistance and the two conjugate-match peaks merge. The supply power of 16.8 mW at ff_cold is at 1.32 V, and the limit applies at 1.2 V and tt.
+
+The IIP3 row is judged on the Verilog-A model (models/lna.va), whose parameters the model bench fits at each corner from simulations of the extracted blocks. Its two-tone at tt reads -4.0 dBm, and the same two-tone on the extracted transistors (`make two-tone`) reads -4.3 dBm. The limit applies at tt only, and the model reads -6.3 dBm at ss_cold.
 
 ### Area
 
@@ -79,7 +81,7 @@ The whole test, which netlists the schematics, draws the five leaves, runs the p
 
     make check
 
-`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. The sign-off of the LNA takes about 8 minutes on 8 cores, most of it in the function bench.
+`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. The sign-off of the LNA takes about 10 minutes on 8 cores, most of it in the function bench and the planted faults.
 
 Runs recorded outside CI, in Crossings and mismatch and in the design review:
 
@@ -87,6 +89,22 @@ Runs recorded outside CI, in Crossings and mismatch and in the design review:
     make mismatch      # 100 mismatch samples of the S-parameters at tt
     make open-pins     # PD and GAIN left undriven
     make layout-png    # layout pictures in doc/
+    make two-tone      # the model's two-tone on the extracted transistors, tt, low gain
+
+For users and the datasheet:
+
+    make views         # Touchstone files of both ranges at each corner, in build/views
+    make plots         # datasheet plots in doc/, from the last sign-off run
+
+## Planted faults
+
+Each fault is a patch that the sign-off applies to a copy of the project, and the sign-off fails if the named check still passes.
+
+| Patch | Slip | Caught by |
+|---|---|---|
+| tests/faults/gsw_on_pd.patch | the gain switch wired to PD at the core level | spec:gain_step in signoff/lna.toml |
+| tests/faults/cs_load_length.patch | RD2 drawn 1.6 um long in the schematic and the layout alike | spec:iip3_lg in signoff/lna.toml (the model reads -5.9 dBm at tt in a run of the model bench on a patched copy) |
+| tests/faults/gsw_gate_via.patch | a missing via on the switch gate | lvs in signoff/lna_gsw.toml |
 
 ## Ports
 
@@ -104,7 +122,7 @@ After PD is released, the CG current reaches 95 % of its final value in 142 ns a
 
 ## Tools
 
-The flow uses what this machine provides: ngspice 45, xschem, Magic, KLayout (its Python module under $PYTHON_EXE), netgen, the IHP SG13G2 PDK under $PDK_ROOT and the `signoff` command. Python 3.11 with the packages pinned in requirements.txt (numpy, scikit-rf, matplotlib, pytest, and scipy and pandas for scikit-rf) reads the Touchstone and noise files. `.ci/run` installs the Python packages and calls `make check`.
+The flow uses what this machine provides: ngspice 45, OpenVAF, xschem, Magic, KLayout (its Python module under $PYTHON_EXE), netgen, the IHP SG13G2 PDK under $PDK_ROOT and the `signoff` command. Python 3.11 with the packages pinned in requirements.txt (numpy, scikit-rf, matplotlib, pytest, and scipy and pandas for scikit-rf) reads the Touchstone and noise files. `.ci/run` installs the Python packages and calls `make check`.
 
 ## Files
 
@@ -113,10 +131,10 @@ The flow uses what this machine provides: ngspice 45, xschem, Magic, KLayout (it
 | xschem/ | Leaf schematics and symbols, drawn by hand |
 | layout/ | One Magic Tcl script a leaf, lib.tcl with the shared via and label procedures, res_markers.py (adds the resistor markers that Magic's GDS lacks) and render.py (layout pictures) |
 | netlist/ | lna_core.spice (leaves, coupling and bypass capacitors, wire loads between leaves) and lna_top.spice (core and the five coils) |
-| models/ | coils.lib, the lumped coil model (Q of 10 at 6 GHz and 27 C) |
+| models/ | coils.lib, the lumped coil model (Q of 10 at 6 GHz and 27 C), and lna.va, the Verilog-A model of the whole IP |
 | benches/ | sp, noise, power, function and open_pins benches, and block benches in benches/blocks/ |
-| lna/ | Python measurement code: S21, S11, gain step, K, delta, band edges, noise figure, saturation margins |
+| lna/ | Python measurement code: S21, S11, gain step, K, delta, band edges, noise figure, saturation margins, the model fit and the two-tone products |
 | signoff/ | The sign-off configuration of the LNA and of each drawn leaf, the copy of the locked limits, and the pending list |
 | crossings/ | The configuration of the once-off crossings run, kept out of signoff/ so that CI does not run it |
 | tests/ | pytest cases, test inputs in tests/cases/, planted faults in tests/faults/ |
-| doc/ | Design review table, design failure notes, the crossings and mismatch record, layout pictures |
+| doc/ | Datasheet with its plots and plots.py, design review table, design failure notes, the crossings and mismatch record, layout pictures |
