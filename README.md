@@ -81,7 +81,7 @@ The whole test, which netlists the schematics, draws the five leaves, runs the p
 
     make check
 
-`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. The sign-off of the LNA takes about 10 minutes on 8 cores, most of it in the function bench and the planted faults.
+`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. On this revision the LNA and each leaf end SIGNOFF PASS in a clean clone, and signoff/pending holds only the crossing finding of Crossings and mismatch, which no locked row covers. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. The sign-off of the LNA takes about 10 minutes on 8 cores, most of it in the function bench and the planted faults.
 
 Runs recorded outside CI, in Crossings and mismatch and in the design review:
 
