@@ -276,7 +276,7 @@ The model
 
 models/lna.va holds the small-signal circuit of the whole IP between RFIN and RFOUT, with the bias nodes at AC ground. Each coil is its inductance and series resistance. The CG, CS and follower transconductors carry linear, square and cubic terms (i = gm v + gm2 v^2 + gm3 v^3), and the CS stage has its gate resistance, gate capacitances and the phase of its transconductance. Rd2 is the CS load beside Ld2, and the gain switch is a conductance and a capacitance at X that change with the range, as do the CS figures. Each transconductor has its channel noise (4kT gamma gm, gamma taken as 1 and not fitted) and each resistance its thermal noise. The model's noise is not judged by any row.
 
-At every corner, the model bench (``python3 -m lna.model``) first finds the operating point of the transistors in both ranges. It then simulates each block alone at that point: admittances at 6 GHz of lna_cg, lna_cs (in both ranges), lna_sf, lna_gsw (both states) and the two coupling capacitors, and a DC sweep of each stage's output current over 60 mV either side of its bias, fitted with a fifth-order polynomial. Node capacitances add the wire loads of the core netlist and the coils' substrate capacitance. The bench compares the model's S21 at 6 GHz in ngspice with the transistors' in both ranges.
+At every corner, the model bench (``python3 -m lna.model``) first finds the operating point of the transistors in both ranges. It then simulates each block alone at that point: admittances at 6 GHz of lna_cg, lna_cs (in both ranges), lna_sf, lna_gsw (both states) and the two coupling capacitors, and a DC sweep of each stage's output current over 60 mV either side of its bias, fitted with a fifth-order polynomial. Node capacitances add the wire loads of the core netlist and the coils' substrate capacitance. The bench compares the model's S21 at 6 GHz in ngspice with the transistors' in both ranges. The table holds the figures of the model bench in the sign-off run.
 
 .. list-table::
    :header-rows: 1

@@ -119,12 +119,12 @@ The first drawing of lna_bias put the PMOS mirror in one row about 190 um long a
 Model linearity without the square term
 ----------------------------------------
 
-The first Verilog-A model gave each transconductor a linear and a cubic term only (i = gm1 v + gm3 v^3), fitted from a DC sweep of each block's output current. Its two-tone at tt in the low-gain range read an IIP3 of +1.0 dBm with a clean 3.0 dB/dB slope, against about -4.4 dBm from the scratch transistor run of the low-gain linearity note. So the cubic terms of the three stages leave out most of the product. It comes from second-order mixing: the square term of each stage makes products at the tone spacing (10 MHz) and near 12 GHz, and the square term mixes them back onto 2f1 - f2 and 2f2 - f1. The model now carries gm2 of each stage from the same fifth-order fit of the same sweep, and reads -4.0 dBm at tt (model bench of the sign-off run), against -4.3 dBm from the transistor two-tone of the same window (``make two-tone``).
+The first Verilog-A model gave each transconductor a linear and a cubic term only (i = gm1 v + gm3 v^3), fitted from a DC sweep of each block's output current. Its two-tone at tt in the low-gain range (the model bench run by hand on the extracted netlist of a sign-off run at tt) read an IIP3 of +1.0 dBm with a clean 3.0 dB/dB slope, against about -4.4 dBm from the scratch transistor run of the low-gain linearity note. So the cubic terms of the three stages leave out most of the product. It comes from second-order mixing: the square term of each stage makes products at the tone spacing (10 MHz) and near 12 GHz, and the square term mixes them back onto 2f1 - f2 and 2f2 - f1. The model now carries gm2 of each stage from the same fifth-order fit of the same sweep, and reads -4.0 dBm at tt (model bench of the sign-off run), against -4.3 dBm from the transistor two-tone of the same window (``make two-tone``).
 
 Coil form in the Verilog-A model
 --------------------------------
 
-The model first wrote each coil as a voltage contribution on a named branch, V(coil) <+ l ddt(I(coil)). That worked until a resistor from G2 to ground was added for the CS gate's DC path. From then on ngspice's AC analysis gave 55 dB of S21, and the CS transconductance had no effect on it at all, although the operating point was zero everywhere and every parameter was read. Each coil current is now the voltage of its own internal node (1 A per V), with the inductor's equation written as a current balance on that node. With the same parameters S21 read 17.71 dB at tt against 17.38 dB from the transistors.
+The model first wrote each coil as a voltage contribution on a named branch, V(coil) <+ l ddt(I(coil)). That worked until a resistor from G2 to ground was added for the CS gate's DC path. From then on ngspice's AC analysis gave 55 dB of S21, and the CS transconductance had no effect on it at all, although the operating point was zero everywhere and every parameter was read. Each coil current is now the voltage of its own internal node (1 A per V), with the inductor's equation written as a current balance on that node. With the same parameters S21 read 17.71 dB at tt against 17.38 dB from the transistors, in the same hand runs of the model bench.
 
 The first transient of the model also grew without bound. The CS gate had no DC path then, so the operating point was singular at the inner gate, and the fit had left the transconductance's own phase out of the source admittance, which put -67 fF at S2. With the gate feed of the block (its 1 MHz gate conductance) and the corrected fit, S2 carries +67 fF and the two-tone settles.
 

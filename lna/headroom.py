@@ -1,12 +1,12 @@
 """Saturation margin (vds less vdsat) of every conducting MOS in the LNA, high-gain range."""
 
 import re
-import subprocess
 import sys
 from pathlib import Path
 
 from . import cli
 from .rf import MeasurementError
+from .spice import run_ngspice
 
 REPOSITORY = Path(__file__).resolve().parent.parent
 CORE = REPOSITORY / "netlist" / "lna_core.spice"
@@ -130,15 +130,9 @@ def worst_margin(found, values):
 def run(directory, header, netlist):
     found = devices(Path(netlist).read_text())
     shows = "\n".join(f"echo headroom device {path}\nshow {path} : vsat ids vds vdss vgs" for path, _, _ in found)
-    deck = directory / "headroom.cir"
-    deck.write_text(DECK.format(header=header, netlist=netlist, top=TOP, settle=SETTLE_NS,
-                                shows=shows))
-    result = subprocess.run(["ngspice", "-b", deck.name], cwd=directory, capture_output=True,
-                            text=True, timeout=1800)
-    (directory / "headroom.log").write_text(result.stdout + result.stderr)
-    if result.returncode != 0 or "simulation interrupted" in result.stdout.lower():
-        raise MeasurementError(f"ngspice failed on {deck}, see headroom.log")
-    return found, parse_show(result.stdout, [path for path, _, _ in found])
+    deck_text = DECK.format(header=header, netlist=netlist, top=TOP, settle=SETTLE_NS, shows=shows)
+    log = run_ngspice(directory, "headroom", deck_text)
+    return found, parse_show(log, [path for path, _, _ in found])
 
 
 def measure(found, values):
@@ -162,6 +156,7 @@ def main():
         return measure(found, values)
 
     return cli.command("lna.headroom", work)
+
 
 if __name__ == "__main__":
     sys.exit(main())

@@ -3,7 +3,6 @@
 import argparse
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -11,6 +10,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cli, twotone
+from .spice import run_ngspice
 from .rf import MeasurementError
 
 REPOSITORY = Path(__file__).resolve().parent.parent
@@ -232,23 +232,7 @@ def core_parts(text):
     return wires, capacitors
 
 
-# ngspice
-
-def run_ngspice(directory, name, deck):
-    path = directory / f"{name}.cir"
-    path.write_text(deck)
-    # The top netlist includes its parts relative to the project root.
-    result = subprocess.run(["ngspice", "-b", str(path.resolve())], cwd=REPOSITORY,
-                            capture_output=True, text=True, timeout=7200)
-    log = result.stdout + result.stderr
-    (directory / f"{name}.log").write_text(log)
-    failure = re.search(r"simulation interrupted|fatal|timestep too small|no such vector|"
-                        r"unknown model|could not find", log, flags=re.I)
-    if result.returncode != 0 or failure:
-        reason = failure.group(0) if failure else f"exit {result.returncode}"
-        raise MeasurementError(f"ngspice failed on {path.name} ({reason}), see {name}.log")
-    return log
-
+# ngspice output
 
 def echoed(log, names):
     """Values that a deck echoed as `name = value`."""

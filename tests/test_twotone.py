@@ -134,3 +134,13 @@ def test_missing_echo_fails():
         model.echoed("gain = 1.5\n", ["gain", "phase"])
     with pytest.raises(MeasurementError):
         model.echoed("gain = nan\n", ["gain"])
+
+
+def test_failed_simulation_fails(tmp_path):
+    from lna.spice import run_ngspice
+
+    assert "answer = 2" in run_ngspice(tmp_path, "good", "good deck\nr1 a 0 1k\nv1 a 0 1\n"
+                                       ".control\nop\nlet answer = 2\necho \"answer = $&answer\"\n"
+                                       ".endc\n.end\n")
+    with pytest.raises(MeasurementError):
+        run_ngspice(tmp_path, "broken", "broken deck\n.include missing.lib\nr1 a 0 1k\n.end\n")
