@@ -10,7 +10,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout layout-png model test check signoff sp open-pins crossings mismatch two-tone views plots clean
+.PHONY: all netlists layout layout-png model test check signoff sp grounded-antenna kick-wiring open-pins crossings mismatch two-tone views plots clean
 all: netlists layout model
 
 netlists: $(NETLISTS)
@@ -56,9 +56,21 @@ signoff: netlists layout model
 
 check: test signoff
 
-# main job: S-parameters at the typical corner
-sp: netlists
+# main job: S-parameters of both ranges and the noise figure at the typical corner
+sp: netlists layout
 	signoff sim signoff/lna.toml sp --corner tt
+	signoff sim signoff/lna.toml noise --corner tt
+	@echo "Touchstone files: build/signoff/lna.sim.sp/spec/sp/tt/hg.s2p and lg.s2p"
+
+# recorded outside CI: a DC-grounded antenna, a 22 nH shunt coil at RFIN
+grounded-antenna: netlists layout
+	signoff sim signoff/lna.toml sp --corner tt --at antenna_shunt=1
+	signoff sim signoff/lna.toml power --corner tt --at antenna_shunt=1
+
+# recorded outside CI: the kick with 0.3 nH of CG gate wiring
+kick-wiring: netlists layout
+	signoff sim signoff/lna.toml kick --corner tt --at cg_gate_inductance=0.3n
+	signoff sim signoff/lna.toml kick --corner ss_cold --at cg_gate_inductance=0.3n
 
 # recorded outside CI: PD and GAIN left undriven
 open-pins: netlists

@@ -17,8 +17,7 @@ xdut rfin rfout iref gain pd vdd 0 lna_top
 * -40 dBm available from 50 ohm is 6.325 mV peak of EMF
 .param vsource=6.325m ftone=6e9
 vsrc src 0 sin(0 {vsource} {ftone} 300n)
-rsrc src board 50
-cblock board rfin 100p
+rsrc src rfin 50
 cpin rfin 0 30f
 rload rfout 0 50
 cpout rfout 0 30f

@@ -18,8 +18,7 @@ xdut rfin rfout iref gain pd vdd 0 lna_top
 
 * The port resistors are noiseless, so the 290 K source noise is added in post-processing.
 vsrc src 0 dc 0 ac 1
-rsrc src board 50 noisy=0
-cblock board rfin 100p
+rsrc src rfin 50 noisy=0
 cpin rfin 0 30f
 rload rfout 0 50 noisy=0
 cpout rfout 0 30f

@@ -13,8 +13,7 @@ cpd pd 0 200f
 
 xdut rfin rfout iref gain pd vdd 0 lna_top
 
-rsrc board 0 50
-cblock board rfin 100p
+rsrc rfin 0 50
 cpin rfin 0 30f
 rload rfout 0 50
 cpout rfout 0 30f

@@ -1,4 +1,4 @@
-LNA S-parameters in both gain ranges, 0.1 to 30 GHz
+LNA S-parameters in both gain ranges, 0.1 to 100 GHz
 
 .include netlist/lna_top.spice
 .param gain_level=1
@@ -17,22 +17,25 @@ rpd pd_drive pd 1k
 
 xdut rfin rfout iref gain pd vdd 0 lna_top
 
+* antenna DC path, a 22 nH shunt coil that is open unless a run sets antenna_shunt
+.param antenna_shunt=0
+lantenna rfin antenna 22n
+rantenna antenna 0 {1/max(antenna_shunt, 1e-12)}
+
 * ports with their routing capacitance
-* The board AC-couples the antenna, so only Ls1 sets the CG bias.
-cblock board rfin 100p
 cpin rfin 0 30f
 cpout rfout 0 30f
-vport1 board 0 dc 0 ac 1 portnum 1 z0 50
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
-sp lin 300 0.1e9 30e9
+sp lin 1000 0.1e9 100e9
 let Rbase = 50
 wrs2p hg.s2p
 
 alterparam gain_level=0
 reset
-sp lin 300 0.1e9 30e9
+sp lin 1000 0.1e9 100e9
 let Rbase = 50
 wrs2p lg.s2p
 .endc

@@ -1,4 +1,4 @@
-# lna_bias: cascode row, folded PMOS mirror, XR_cg, replica and logic bands, IREF row
+# lna_bias: cascode row, folded PMOS mirror, replica and logic bands, IREF row
 
 source [file join [file dirname [info script]] lib.tcl]
 drc off
@@ -30,7 +30,7 @@ set cascode_right {
     {XR_filter_sf rppd 0.5 9.3 - sf_rep VBSF}
 }
 set band_a {
-    {MN_cg_rep nmos 2.5 0.13 1 cg_rep cg_rep cg_src}
+    {MN_cg_rep nmos 2.3 0.13 1 cg_rep cg_rep VSS}
     {XR_filter_cg rppd 0.5 3.6 - cg_rep VBCG}
     {MN_cg_off nmos 2 0.13 1 VBCG down VSS}
     {MN_cs_rep nmos 2 0.13 1 VBCS VBCS cs_src}
@@ -286,13 +286,12 @@ proc band {items x y above below} {
             set ring_y [expr {[lindex [attr $name bbox] 1] + 0.5}]
             if {$::pass == 2} { rect metal1 [expr {$ex - $w / 2 + 0.2}] $ring_y [expr {$ex + $w / 2 - 0.2}] $ey }
         } else {
-            # The kit's rsil ring sits 0.2 um from its EXTBlock (EXTB.c wants 0.31), so it goes without
-            set cell [cell $kind w $w l $l bar 0 guard [expr {$kind ne "rsil"}]]
+            set cell [cell $kind w $w l $l bar 0 guard 1]
             device $name $cell [expr {$x + [extent $cell 1] / 2}] $y 1
             stub {*}[end_point $name E1] $first $below pad
             stub {*}[end_point $name E2] $gate $below pad
         }
-        if {$kind ne "rsil"} { tie $name [expr {$kind eq "pmos" ? "VDD" : "VSS"}] $below }
+        tie $name [expr {$kind eq "pmos" ? "VDD" : "VSS"}] $below
         set x [expr {[lindex [attr $name bbox] 2] + $::device_gap}]
     }
     return $x
@@ -333,11 +332,11 @@ proc build {} {
     set x [expr {[lindex [attr $name bbox] 2] + $::device_gap + [extent $cell] / 2}]
     device XR_pcas $cell $x [expr {($y_of(row1) + $y_of(row4)) / 2}]
     stub {*}[end_point XR_pcas E1] pcas_top cascode pad
-    stub {*}[end_point XR_pcas E2] pcas above_rcg pad
-    tie XR_pcas VSS above_rcg
+    stub {*}[end_point XR_pcas E2] pcas above_a pad
+    tie XR_pcas VSS above_a
 
-    # XR_cg under the mirror, then the bands
-    foreach part {rcg a b} items [list {{XR_cg rsil 0.5 66.9 - cg_src VSS}} $::band_a $::band_b] {
+    # Replica and logic bands under the mirror
+    foreach part {a b} items [list $::band_a $::band_b] {
         set ::tallest 0
         band $items 0 $y_of($part) above_$part below_$part
         set heights($part) $::tallest
@@ -356,13 +355,13 @@ proc build {} {
 # Pass 1: where each net reaches each channel
 set pass 1
 set reaches {}
-array set y_of {cascode 0 row1 0 row2 0 row3 0 row4 0 rcg 0 a 0 b 0 iref 0}
+array set y_of {cascode 0 row1 0 row2 0 row3 0 row4 0 a 0 b 0 iref 0}
 build
 
 # Links: a Metal4 line for each net in several channels and for each port, at the
 # median of its terminals, moved right past any other link that it would overlap
-set order {above_cascode cascode row1 row2 row3 row4 above_rcg below_rcg above_a below_a
-    above_b below_b above_iref below_iref}
+set order {above_cascode cascode row1 row2 row3 row4 above_a below_a above_b below_b
+    above_iref below_iref}
 set net_channels {}
 set net_xs {}
 dict for {key xs} $reaches {
@@ -424,7 +423,7 @@ foreach part {cascode row1 row2 row3 row4} {
 }
 dict set channel_top cascode [list [expr {$y_of(cascode) - 0.4}] $track_pitch]
 set y [expr {$y - 0.8}]
-foreach part {rcg a b iref} {
+foreach part {a b iref} {
     foreach channel [list above_$part {} below_$part] {
         if {$channel eq {}} {
             set y_of($part) [expr {$y - 0.5 - $heights($part) / 2}]

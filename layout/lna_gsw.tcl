@@ -5,7 +5,7 @@ drc off
 snap internal
 
 # The generator stops cap_cmim at 30 um a side, the kit's own PCell allows far more
-set shunt_res [magic::gencell_makecell sg13g2::rppd w 10 l 0.86 bar 0]
+set shunt_res [magic::gencell_makecell sg13g2::rppd w 10 l 1.2 bar 0]
 set block_cap [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5 wmax 40 lmax 40]
 set switch [finger_nmos 22 0.13]
 set keep_res [magic::gencell_makecell sg13g2::rhigh w 0.5 l 16 bar 0]
@@ -27,12 +27,12 @@ place $pmos MP_gain 22 -31
 place $nmos MN_gain 22 -36
 
 # X to R_shunt, and R_shunt up to the top plate of C_block
-via1 -4.5 23.07 4.5 23.27
-pin X metal2 -4.6 22.95 4.6 25.0
-via1 -4.5 21.73 4.5 21.93
-rect metal2 -4.6 21.35 4.6 22.25
-stack 2 6 -4.5 21.4 4.5 22.2
-rect metal6 -4.82 17.0 4.82 22.52
+via1 -4.5 23.24 4.5 23.44
+pin X metal2 -4.6 23.12 4.6 25.17
+via1 -4.5 21.56 4.5 21.76
+rect metal2 -4.6 21.18 4.6 22.08
+stack 2 6 -4.5 21.23 4.5 22.03
+rect metal6 -4.82 17.0 4.82 22.35
 
 # M_switch: drain combs up to the tail bus, source combs down to VSS, and
 # gate pads between the combs on both gate bars, joined by a Metal3 frame

@@ -27,6 +27,9 @@ COIL_TC = 3.8e-3
 COIL_SUB_PER_END = 5e-15 / 1e-9
 COILS = {"xls1": "s1", "xld1": "d1", "xlg2": "g2", "xls2": "s2", "xld2": "d2"}
 
+# the bench's routing capacitance at the RFIN pad
+PIN_CAPACITANCE = 30e-15
+
 # Transconductance terms: +-60 mV around the bias, fitted with a fifth-order
 # polynomial so that the square and cubic terms are not bent by higher orders.
 SWEEP_HALF_V = 0.06
@@ -44,7 +47,7 @@ MODEL_STEP = 1e-12
 TRANSISTOR_STEP = 2e-12
 
 OP_NODES = {
-    "vdd": "vdd", "rfin": "rfin", "x": "xdut.x", "g2": "xdut.g2", "s2": "xdut.s2",
+    "vdd": "vdd", "s1": "xdut.s1", "x": "xdut.x", "g2": "xdut.g2", "s2": "xdut.s2",
     "y": "xdut.y", "outi": "xdut.xcore.outi", "vbcg": "xdut.xcore.vbcg",
     "vbcs": "xdut.xcore.vbcs", "vcasc": "xdut.xcore.vcasc", "vbsf": "xdut.xcore.vbsf",
 }
@@ -73,8 +76,7 @@ LNA transistors, operating point and S21 at 6 GHz in both ranges
 .param gain_level=1
 
 {bench}
-cblock board rfin 100p
-vport1 board 0 dc 0 ac 1 portnum 1 z0 50
+vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
 .control
@@ -95,8 +97,7 @@ LNA transistors, two-tone at 6 GHz, low-gain range
 {bench}
 vtone1 tone_mid 0 sin(0 {amplitude} {first})
 vtone2 source tone_mid sin(0 {amplitude} {second})
-rsrc source board 50
-cblock board rfin 100p
+rsrc source rfin 50
 rload rfout 0 50
 
 .control
@@ -149,10 +150,11 @@ echo "model_s21_lg = $&s21_lg_centre"
 """
 
 # one copy of the port bench a range, ports 1 and 2 high gain, 3 and 4 low gain
+# The core's DC block sits between the pad and the model's rfin, M1's source.
 MODEL_PORTS = """\
-vport{input} board_{label} 0 dc 0 ac {drive} portnum {input} z0 50
-cblock_{label} board_{label} rfin_{label} 100p
-cpin_{label} rfin_{label} 0 30f
+vport{input} pad_{label} 0 dc 0 ac {drive} portnum {input} z0 50
+cpad_{label} pad_{label} 0 {c_pad}
+cblock_{label} pad_{label} rfin_{label} {c_block}
 nlna_{label} rfin_{label} rfout_{label} 0 lna_{label}
 cpout_{label} rfout_{label} 0 30f
 vport{output} rfout_{label} 0 dc 0 ac 0 portnum {output} z0 50
@@ -165,9 +167,9 @@ LNA model, two-tone at 6 GHz, low-gain range
 
 vtone1 tone_mid 0 sin(0 {amplitude} {first})
 vtone2 source tone_mid sin(0 {amplitude} {second})
-rsrc source board 50
-cblock board rfin 100p
-cpin rfin 0 30f
+rsrc source pad 50
+cpad pad 0 {c_pad}
+cblock pad rfin {c_block}
 nlna rfin rfout 0 lna_lg
 cpout rfout 0 30f
 rload rfout 0 50
@@ -212,7 +214,7 @@ def coil_values(text, temperature):
 
 
 def core_parts(text):
-    """Wire loads by node, and the sizes of the two coupling capacitors."""
+    """Wire loads by node, and the sizes of the DC block and the two coupling capacitors."""
     wires = {}
     capacitors = {}
     for line in text.splitlines():
@@ -222,13 +224,13 @@ def core_parts(text):
         name = words[0].lower()
         if name.startswith("cw_") and len(words) >= 4:
             wires[words[1].lower()] = si_value(words[3])
-        elif name in ("xcc", "xcout") and "cap_cmim" in line:
+        elif name in ("xcblock", "xcc", "xcout") and "cap_cmim" in line:
             size = dict(re.findall(r"\b([wl])=(\S+)", line))
             if set(size) != {"w", "l"}:
                 raise MeasurementError(f"capacitor without w and l: {line}")
             capacitors[name[1:]] = (size["w"], size["l"])
-    if set(capacitors) != {"cc", "cout"}:
-        raise MeasurementError("the coupling capacitors xcc and xcout are not in the core netlist")
+    if set(capacitors) != {"cblock", "cc", "cout"}:
+        raise MeasurementError("the capacitors xcblock, xcc and xcout are not in the core netlist")
     return wires, capacitors
 
 
@@ -308,14 +310,14 @@ def block_deck(op, wires, capacitors):
 
     # CG: source, drain, and a source sweep
     for copy, excited in (("cg_s", "s"), ("cg_d", "d"), ("cg_dc", None)):
-        blocks.source(f"{copy}_s", f"{copy}_s", hg["rfin"], excited == "s")
+        blocks.source(f"{copy}_s", f"{copy}_s", hg["s1"], excited == "s")
         blocks.source(f"{copy}_d", f"{copy}_d", hg["x"], excited == "d")
         blocks.source(f"{copy}_g", f"{copy}_g", hg["vbcg"], False)
-        blocks.lines.append(f"x{copy} {copy}_d {copy}_g {copy}_s 0 lna_cg")
+        blocks.lines.append(f"x{copy} {copy}_d {copy}_gate {copy}_gate {copy}_g {copy}_s 0 lna_cg")
     for port in ("s", "d"):
         blocks.admittance(f"cg_{port}s", f"cg_s_{port}")
         blocks.admittance(f"cg_{port}d", f"cg_d_{port}")
-    blocks.sweep("cg_sweep", "cg_dc_s", hg["rfin"], "cg_dc_d")
+    blocks.sweep("cg_sweep", "cg_dc_s", hg["s1"], "cg_dc_d")
 
     # CS at both currents: gate, drain, source, and a gate sweep
     for label, bias in (("hg", hg), ("lg", lg)):
@@ -402,7 +404,7 @@ def fit(values, directory, op, coils, wires):
     gds = -y_sd.real
     common["gds_cg"] = gds
     common["gm_cg"] = y_ss.real - gds
-    gm_dc, gm2, gm3 = cubic_fit(directory / "cg_sweep.txt", hg["rfin"], -1.0)
+    gm_dc, gm2, gm3 = cubic_fit(directory / "cg_sweep.txt", hg["s1"], -1.0)
     common["gm2_cg"] = gm2
     common["gm3_cg"] = gm3
     report["gm_cg_ms"] = 1e3 * common["gm_cg"]
@@ -451,15 +453,20 @@ def fit(values, directory, op, coils, wires):
 
     # coupling capacitors as pi networks
     plates = {}
-    for name in ("cc", "cout"):
+    ports = {}
+    for name in ("cblock", "cc", "cout"):
         series = -admittance(values, f"{name}_ba").imag / OMEGA
         plates[name] = (admittance(values, f"{name}_aa").imag / OMEGA - series,
                         admittance(values, f"{name}_bb").imag / OMEGA - series)
-        common["c_cc" if name == "cc" else "c_out"] = series
+        if name == "cblock":
+            ports["c_block"] = series
+        else:
+            common["c_cc" if name == "cc" else "c_out"] = series
+    ports["c_pad"] = PIN_CAPACITANCE + plates["cblock"][0] + wires.get("rfin", 0.0)
 
     # node capacitance: stage, coil ends and wiring
     sub = {key: COIL_SUB_PER_END * inductance for key, (inductance, _) in coils.items()}
-    common["c_rfin"] = c_source + sub["s1"] + wires.get("rfin", 0.0)
+    common["c_rfin"] = c_source + plates["cblock"][1] + sub["s1"] + wires.get("s1", 0.0)
     common["c_xc"] = plates["cc"][1] + sub["g2"] + wires.get("xc", 0.0)
     common["c_g2"] = sub["g2"] + wires.get("g2", 0.0)
     common["c_outi"] = c_out_sf + plates["cout"][0] + wires.get("outi", 0.0)
@@ -475,7 +482,7 @@ def fit(values, directory, op, coils, wires):
         parameters[label] = {**common, **cs, "c_s2": c_s2, "c_y": c_y, "c_x": c_x,
                              "g_sh": max(switch.real, 0.0), "c_sh": switch.imag / OMEGA}
         report[f"rsh_{label}_ohm"] = 1 / switch.real if switch.real > 0 else float("inf")
-    return parameters, report
+    return parameters, ports, report
 
 
 def model_line(parameters):
@@ -507,12 +514,12 @@ def two_tone_figures(results, prefix):
             cli.figure(f"{prefix}two_tone_gain_lg_db", gain)]
 
 
-def model_two_tone(directory, parameters):
+def model_two_tone(directory, parameters, ports):
     results = []
     for level in LEVELS_DBM:
         name = f"model_two_tone_{-level:g}dbm"
         deck = MODEL_TWO_TONE_DECK.format(
-            params_lg=model_line(parameters["lg"]), osdi=OSDI, amplitude=emf_amplitude(level),
+            params_lg=model_line(parameters["lg"]), osdi=OSDI, **ports, amplitude=emf_amplitude(level),
             first=TONES[0], second=TONES[1], step=MODEL_STEP, stop=SETTLE + WINDOW,
             output=(directory / f"{name}.txt").resolve())
         run_ngspice(directory, name, deck)
@@ -556,13 +563,13 @@ def measure(directory, header, netlist, temperature):
                              bias_prints="\n".join(blocks.bias_prints),
                              sweeps="\n".join(blocks.sweeps).format(directory=directory.resolve()))
     values = echoed(run_ngspice(directory, "blocks", deck), blocks.names)
-    parameters, report = fit(values, directory, op, coils, wires)
+    parameters, port_parts, report = fit(values, directory, op, coils, wires)
     for label in ("hg", "lg"):
         (directory / f"model_{label}.txt").write_text(
             "\n".join(f"{key} = {value:.6g}" for key, value in sorted(parameters[label].items())) + "\n")
 
     ports = "\n".join(MODEL_PORTS.format(label=label, input=2 * index + 1, output=2 * index + 2,
-                                          drive=1 - index)
+                                          drive=1 - index, **port_parts)
                        for index, label in enumerate(("hg", "lg")))
     deck = MODEL_DECK.format(params_hg=model_line(parameters["hg"]),
                              params_lg=model_line(parameters["lg"]), osdi=OSDI, ports=ports)
@@ -573,7 +580,7 @@ def measure(directory, header, netlist, temperature):
     for label in ("hg", "lg"):
         lines += [cli.figure(f"s21_model_{label}_db", model[f"model_s21_{label}"]),
                   cli.figure(f"s21_transistor_{label}_db", op[f"transistor_s21_{label}"])]
-    lines += model_two_tone(directory, parameters)
+    lines += model_two_tone(directory, parameters, port_parts)
     lines += [cli.figure(key, value) for key, value in report.items() if math.isfinite(value)]
     return lines
 

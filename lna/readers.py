@@ -1,5 +1,6 @@
 """Readers for the ngspice result files."""
 
+import io
 from pathlib import Path
 
 import numpy as np
@@ -11,15 +12,59 @@ TWO_PORT_FIELDS = 9
 NOISE_VECTOR = "inoise_spectrum"
 NOISE_SCALE = "frequency"
 
+FREQUENCY_UNITS = {"hz": "Hz", "khz": "kHz", "mhz": "MHz", "ghz": "GHz"}
+PARAMETERS = {"s", "y", "z", "g", "h"}
+FORMATS = {"ri": "RI", "ma": "MA", "db": "DB"}
+REFERENCE_OHMS = 50.0
+
 
 def _read_text(path):
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: file not found")
     try:
-        return path.read_text(encoding="ascii")
-    except (OSError, UnicodeDecodeError) as error:
+        return path.read_text(encoding="utf-8-sig")
+    except UnicodeDecodeError as error:
+        raise MeasurementError(f"{path}: not UTF-8 text ({error})") from error
+    except OSError as error:
         raise MeasurementError(f"{path}: cannot read ({error})") from error
+
+
+def _parse_option_line(path, number, line):
+    """Frequency unit and format of a Touchstone v1 option line, refusing all but S at 50 ohm."""
+    unit, parameter, form, reference = "ghz", "s", "ma", REFERENCE_OHMS
+    tokens = line[1:].lower().split()
+    seen = set()
+    index = 0
+    while index < len(tokens):
+        token = tokens[index]
+        if token in FREQUENCY_UNITS:
+            kind, unit = "unit", token
+        elif token in PARAMETERS:
+            kind, parameter = "parameter", token
+        elif token in FORMATS:
+            kind, form = "format", token
+        elif token == "r":
+            kind = "reference"
+            index += 1
+            try:
+                reference = float(tokens[index])
+            except (IndexError, ValueError):
+                raise MeasurementError(f"{path}: line {number} has R without a number") from None
+        elif "hz" in token:
+            raise MeasurementError(f"{path}: line {number} has unknown frequency unit '{token}'")
+        else:
+            raise MeasurementError(f"{path}: line {number} has unknown option '{token}'")
+        if kind in seen:
+            raise MeasurementError(f"{path}: line {number} gives the {kind} twice")
+        seen.add(kind)
+        index += 1
+
+    if parameter != "s":
+        raise MeasurementError(f"{path}: {parameter.upper()}-parameters, expected S")
+    if reference != REFERENCE_OHMS:
+        raise MeasurementError(f"{path}: reference impedance {reference:g} ohm, expected 50 ohm")
+    return FREQUENCY_UNITS[unit], FORMATS[form]
 
 
 def _check_increasing(path, freq):
@@ -35,14 +80,18 @@ def read_s2p(path):
 
     # skrf joins every number into one stream before reshaping, so a row cut short
     # can pass unnoticed when the total count still divides. Check each row first.
+    option = None
     option_lines = 0
-    rows = 0
+    rows = []
     for number, line in enumerate(text.splitlines(), start=1):
         line = line.split("!", 1)[0].strip()
         if not line:
             continue
         if line.startswith("#"):
+            if rows:
+                raise MeasurementError(f"{path}: line {number} is an option line after the data")
             option_lines += 1
+            option = _parse_option_line(path, number, line)
             continue
         fields = line.split()
         if len(fields) != TWO_PORT_FIELDS:
@@ -52,12 +101,17 @@ def read_s2p(path):
             [float(field) for field in fields]
         except ValueError as error:
             raise MeasurementError(f"{path}: line {number} is not numeric ({error})") from error
-        rows += 1
+        rows.append(" ".join(fields))
     if option_lines != 1:
         raise MeasurementError(f"{path}: expected one '#' option line, found {option_lines}")
 
+    # Hand skrf the checked rows, not the path. Given a path it first tries to
+    # unpickle the file and then guesses its encoding on its own.
+    unit, form = option
+    stream = io.StringIO("\n".join([f"# {unit} S {form} R 50", *rows]) + "\n")
+    stream.name = Path(path).name
     try:
-        network = skrf.Network(str(path))
+        network = skrf.Network(stream)
     except Exception as error:
         raise MeasurementError(f"{path}: not a readable Touchstone file ({error})") from error
 
@@ -65,8 +119,8 @@ def read_s2p(path):
         raise MeasurementError(f"{path}: {network.nports} ports, expected 2")
     freq = np.asarray(network.f, dtype=float)
     s = np.asarray(network.s, dtype=complex)
-    if freq.size != rows:
-        raise MeasurementError(f"{path}: {rows} rows but {freq.size} frequencies parsed")
+    if freq.size != len(rows):
+        raise MeasurementError(f"{path}: {len(rows)} rows but {freq.size} frequencies parsed")
     if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(s))):
         raise MeasurementError(f"{path}: NaN or infinite entries")
     _check_increasing(path, freq)

@@ -9,6 +9,12 @@ BAND_HIGH_HZ = 8.0e9
 STEP_FREQUENCY_HZ = 6.0e9
 GAIN_THRESHOLD_DB = 10.0
 
+# Stability windows: the specification's, and the one above it that the
+# package and gate wiring reach
+STABILITY_LOW_HZ = 0.1e9
+STABILITY_HIGH_HZ = 30e9
+STABILITY_TOP_HZ = 100e9
+
 # Simulated grids are written as floats, so grid points are matched within this window
 FREQUENCY_TOLERANCE_HZ = 1e3
 
@@ -47,6 +53,26 @@ def rollett_k(s):
     if np.any(isolated & (numerator == 0)):
         raise MeasurementError("Rollett K is undefined where S12 S21 and its numerator both vanish")
     return k
+
+
+def mu_factor(s):
+    """Edwards-Sinsky mu of the input side; mu > 1 alone means unconditional stability."""
+    s = np.asarray(s, dtype=complex)
+    s11, s12, s21, s22 = s[..., 0, 0], s[..., 0, 1], s[..., 1, 0], s[..., 1, 1]
+    denominator = np.abs(s22 - delta(s) * np.conj(s11)) + np.abs(s12 * s21)
+    if np.any(denominator == 0):
+        raise MeasurementError("mu is undefined where S22 - delta conj(S11) and S12 S21 both vanish")
+    return (1.0 - np.abs(s11) ** 2) / denominator
+
+
+def window(freq, values, low, high, tolerance=FREQUENCY_TOLERANCE_HZ):
+    """Grid points from low to high inclusive; the data must reach both ends."""
+    freq = np.asarray(freq, dtype=float)
+    values = np.asarray(values)
+    if freq.size == 0 or freq[0] > low + tolerance or freq[-1] < high - tolerance:
+        raise MeasurementError(f"data do not cover {low / 1e9:g} to {high / 1e9:g} GHz")
+    inside = (freq >= low - tolerance) & (freq <= high + tolerance)
+    return freq[inside], values[inside]
 
 
 def noise_figure_db(inoise, rs=SOURCE_RESISTANCE, t0=REFERENCE_TEMPERATURE):

@@ -6,8 +6,9 @@ import numpy as np
 
 from . import cli
 from .readers import read_s2p
-from .rf import (BAND_HIGH_HZ, BAND_LOW_HZ, GAIN_THRESHOLD_DB, STEP_FREQUENCY_HZ,
-                 band_edges, db20, delta, rollett_k, value_at, worst)
+from .rf import (BAND_HIGH_HZ, BAND_LOW_HZ, GAIN_THRESHOLD_DB, STABILITY_HIGH_HZ,
+                 STABILITY_LOW_HZ, STABILITY_TOP_HZ, STEP_FREQUENCY_HZ, band_edges, db20, delta,
+                 mu_factor, rollett_k, value_at, window, worst)
 
 
 def measure(directory):
@@ -35,11 +36,16 @@ def measure(directory):
         edge_figures += [cli.figure(f"s21_lg_{label}_db", low),
                          cli.figure(f"step_{label}_db", high - low)]
 
-    # Stability over the whole sweep
-    k_high = float(np.min(rollett_k(s_high)))
-    k_low = float(np.min(rollett_k(s_low)))
-    delta_high = float(np.max(np.abs(delta(s_high))))
-    delta_low = float(np.max(np.abs(delta(s_low))))
+    # Stability in the specification's window and above it
+    stability = []
+    for label, freq, s in (("hg", freq_high, s_high), ("lg", freq_low, s_low)):
+        for suffix, low, high in (("", STABILITY_LOW_HZ, STABILITY_HIGH_HZ),
+                                  ("_hf", STABILITY_HIGH_HZ, STABILITY_TOP_HZ)):
+            _, part = window(freq, s, low, high)
+            stability += [cli.figure(f"k_{label}{suffix}_min", float(np.min(rollett_k(part)))),
+                          cli.figure(f"delta_{label}{suffix}_max", float(np.max(np.abs(delta(part)))))]
+            if suffix:
+                stability.append(cli.figure(f"mu_{label}{suffix}_min", float(np.min(mu_factor(part)))))
 
     edges = band_edges(freq_high, s21_high, GAIN_THRESHOLD_DB, low=BAND_LOW_HZ, high=BAND_HIGH_HZ)
 
@@ -52,10 +58,7 @@ def measure(directory):
         *edge_figures,
         cli.figure("s11_hg_max_db", s11_high_max),
         cli.figure("s11_lg_max_db", s11_low_max),
-        cli.figure("k_hg_min", k_high),
-        cli.figure("k_lg_min", k_low),
-        cli.figure("delta_hg_max", delta_high),
-        cli.figure("delta_lg_max", delta_low),
+        *stability,
     ]
     if edges is None:
         lines.append(f"note: high-gain S21 never reaches {GAIN_THRESHOLD_DB:g} dB in "

@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from lna.readers import read_s2p
-from lna.rf import MeasurementError, band_edges, db20, delta, rollett_k, value_at, worst
+from lna.rf import MeasurementError, band_edges, db20, delta, mu_factor, rollett_k, value_at, window, worst
 
 GHZ = 1e9
 
@@ -64,9 +64,9 @@ def test_ngspice_attenuator_file(cases, run_ngspice, tmp_path):
     run_ngspice((cases / "attenuator_sp.cir").read_text(), tmp_path)
     freq, s = read_s2p(tmp_path / "hg.s2p")
 
-    assert freq.size == 300
+    assert freq.size == 1000
     assert freq[0] == pytest.approx(0.1 * GHZ)
-    assert freq[-1] == pytest.approx(30 * GHZ)
+    assert freq[-1] == pytest.approx(100 * GHZ)
     assert db20(s[:, 1, 0]) == pytest.approx(-6.0206, abs=1e-4)
     assert np.abs(delta(s)) == pytest.approx(0.25, abs=1e-6)
     assert rollett_k(s) == pytest.approx(2.125, abs=1e-6)
@@ -208,9 +208,19 @@ EXPECTED = {
     # Smallest K of both files at the 6.5 GHz peak, largest |delta| out of band
     # (10 GHz high gain, 1 GHz low gain)
     "k_hg_min": 7.1582,
-    "k_lg_min": 24.2408,
     "delta_hg_max": 0.06165,
+    "k_lg_min": 24.2408,
     "delta_lg_max": 0.07442,
+
+    # Above 30 GHz both files share their rows. At 100 GHz S11 = 0.3,
+    # S21 = 0.2, S12 = 0.05, S22 = 0.2: delta = 0.05, K = 0.8725 / 0.02,
+    # mu = 0.91 / (0.2 - 0.015 + 0.01)
+    "k_hg_hf_min": 43.625,
+    "delta_hg_hf_max": 0.05,
+    "mu_hg_hf_min": 4.66667,
+    "k_lg_hf_min": 43.625,
+    "delta_lg_hf_max": 0.05,
+    "mu_lg_hf_min": 4.66667,
 
     # 2 + 1.1 * (10 - 8) / (12 - 8) and 8 + (13 - 10) / (13 - 9)
     "band_low_ghz": 2.55,
@@ -246,6 +256,8 @@ def test_sp_command_without_band(cases, run_ngspice, run_module, figures, tmp_pa
     assert printed["step_6g_db"] == pytest.approx(0.0, abs=1e-4)
     assert printed["k_lg_min"] == pytest.approx(2.125, abs=1e-4)
     assert printed["delta_hg_max"] == pytest.approx(0.25, abs=1e-4)
+    assert printed["k_hg_hf_min"] == pytest.approx(2.125, abs=1e-4)
+    assert printed["mu_lg_hf_min"] == pytest.approx(4.0, abs=1e-4)
     assert "band_low_ghz" not in printed and "band_high_ghz" not in printed
     assert len(notes) == 1 and "never reaches 10 dB" in notes[0]
 
@@ -261,3 +273,26 @@ def test_sp_command_fails_on_bad_input(cases, run_module, tmp_path, broken):
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
     assert "hg.s2p" in result.stderr
+
+
+# Edwards-Sinsky mu
+
+def test_mu_of_matched_attenuator(cases):
+    _, s = read_s2p(cases / "attenuator_6db.s2p")
+
+    # S11 = S22 = 0, S12 S21 = 0.25: mu = 1 / 0.25
+    assert mu_factor(s) == pytest.approx(4.0, abs=1e-9)
+
+
+def test_mu_of_potentially_unstable_two_port(cases):
+    _, s = read_s2p(cases / "unstable.s2p")
+
+    # S11 = 0.8j, S22 = 0.5j, delta = -0.8: mu = (1 - 0.64) / (|0.5j - 0.64j| + 0.4)
+    assert mu_factor(s) == pytest.approx(0.36 / 0.54, abs=1e-9)
+
+
+def test_window_needs_its_ends():
+    freq = np.array([30e9, 50e9, 100e9])
+    assert window(freq, freq, 30e9, 100e9)[0] == pytest.approx(freq)
+    with pytest.raises(MeasurementError):
+        window(freq, freq, 20e9, 100e9)

@@ -4,7 +4,7 @@ K {}
 V {}
 S {}
 E {}
-T {LNA bias: PMOS mirror and degenerated replicas from the 100 uA reference} -300 -700 0 0 0.45 0.45 {}
+T {LNA bias: PMOS mirror and stage replicas from the 100 uA reference} -300 -700 0 0 0.45 0.45 {}
 T {One PMOS unit finger is 8u/0.5u (2.38 uA), so each output is a whole number of units.
 Only the follower line has a cascode (MP_sfc). Its gate sits one R_pcas drop (about 0.25 V)
 below the diode MP_casbias, which keeps MP_sf in saturation for any VDD.} -300 -650 0 0 0.25 0.25 {}
@@ -142,7 +142,6 @@ C {lab_wire.sym} 280 260 0 0 {name=w7 lab=turn_mid}
 C {lab_wire.sym} 1020 -380 0 0 {name=w9 lab=sf_mid}
 C {lab_wire.sym} 820 -280 0 0 {name=w12 lab=cg_rep}
 C {lab_wire.sym} 1020 -240 0 0 {name=w13 lab=sf_rep}
-C {lab_wire.sym} 820 -25 0 0 {name=w14 lab=cg_src}
 C {lab_wire.sym} 1220 -25 0 0 {name=w15 lab=cs_src}
 N 540 -480 540 -240 {lab=pgate}
 N 500 -370 980 -370 {lab=pcas}
@@ -198,18 +197,15 @@ N 1220 -250 1220 -100 {lab=VBCS}
 N 1460 -420 1460 -370 {lab=pgate_gain}
 N 1460 -370 1720 -370 {lab=pgate_gain}
 
-T {CG replica, M1/41.6} 690 -30 0 0 0.2 0.2 {}
-T {2.5u/0.13u} 720 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 -70 0 0 {name=MN_cg_rep l=0.13u w=2.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CG replica, M1/45.2} 690 -30 0 0 0.2 0.2 {}
+T {2.3u/0.13u} 720 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 -70 0 0 {name=MN_cg_rep l=0.13u w=2.3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 780 -70 760 -70 {lab=cg_rep}
 N 760 -130 760 -70 {lab=cg_rep}
 N 760 -130 820 -130 {lab=cg_rep}
 N 820 -70 850 -70 {lab=VSS}
 C {lab_pin.sym} 850 -70 0 1 {name=l24 lab=VSS}
-N 820 -40 820 -10 {lab=cg_src}
-T {rsil, drops what Ls1 drops} 690 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 820 20 0 0 {name=R_cg w=0.5e-6 l=66.9e-6 model=rsil body=VSS spiceprefix=X b=0 m=1}
-N 820 50 820 420 {lab=VSS}
+N 820 -40 820 420 {lab=VSS}
 N 820 -200 880 -200 {lab=cg_rep}
 C {sg13g2_pr/rppd.sym} 880 -170 0 0 {name=R_filter_cg w=0.5e-6 l=3.6e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 880 -140 880 170 {lab=VBCG}

@@ -7,7 +7,7 @@ E {}
 T {Gain-step shunt on X, closed for low gain (GAIN=0)} -160 -500 0 0 0.4 0.4 {}
 T {switch at the ground end, so its off
 capacitance is seen through R_shunt} 260 -440 0 0 0.25 0.25 {}
-T {about 29 ohm} -70 -310 0 0 0.25 0.25 {}
+T {about 38 ohm} -70 -310 0 0 0.25 0.25 {}
 T {2 pF DC block} -110 -205 0 0 0.25 0.25 {}
 T {22 x 2u,
 12 to 21 ohm on} 160 -70 0 0 0.25 0.25 {}
@@ -67,7 +67,7 @@ C {lab_wire.sym} 230 0 0 0 {name=l3 sig_type=std_logic lab=switch_gate}
 C {lab_wire.sym} 440 -135 0 0 {name=l4 sig_type=std_logic lab=gain_low}
 C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R_shunt
 w=10e-6
-l=0.86e-6
+l=1.2e-6
 model=rppd
 body=VSS
 spiceprefix=X

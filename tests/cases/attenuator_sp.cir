@@ -4,7 +4,7 @@ vp2 out 0 dc 0 ac 1 portnum 2 z0 50
 r1 in 0 150
 r2 in out 37.5
 r3 out 0 150
-.sp lin 300 0.1e9 30e9
+.sp lin 1000 0.1e9 100e9
 .control
 set num_threads=1
 run
