@@ -1,12 +1,12 @@
 Crossings and mismatch
 ======================
 
-The locked corners pair slow transistors with a low supply and wcs passives, and fast transistors with a high supply and bcs passives. The specification's ranges allow other pairs, so we ran each block's shortest bench once at four more corners, on the extracted core with the coils reattached, and 100 mismatch samples of the S-parameters at tt. Neither run is part of CI. Both were run on this revision's circuit.
+The locked corners pair slow transistors with a low supply and wcs passives, and fast transistors with a high supply and bcs passives. The specification's ranges allow other pairs, so we ran each block's shortest bench once at four more corners, and the whole LNA with the coils' DC resistance halved and doubled, on the extracted core with the coils reattached, and 100 mismatch samples of the S-parameters at tt. Neither run is part of CI. Both were run on this revision's circuit.
 
 Crossings
 ---------
 
-Command: ``make crossings``, which runs ``signoff run crossings/lna_crossings.toml``. The configuration sits outside signoff/, so CI never runs it. It took 31 s on 8 cores.
+Command: ``make crossings``, which runs ``signoff run crossings/lna_crossings.toml``. The configuration sits outside signoff/, so CI never runs it. Its rows took 80 s on 8 cores. Besides the four process crossings, it runs the whole LNA at tt and ss_hot with every coil's DC resistance halved and doubled (the corner parameter coil_rdc_scale of models/coils.lib), with the skin ladder left as sized for the nominal coil.
 
 .. list-table::
    :header-rows: 1
@@ -37,7 +37,7 @@ Command: ``make crossings``, which runs ``signoff run crossings/lna_crossings.to
      - -20 C
      - wcs
 
-The LNA's rows use its sp, noise and headroom benches. The block rows are those of each leaf's own configuration, on its block bench.
+The LNA's rows use its sp, noise and headroom benches. The block rows are those of each leaf's own configuration, on its block bench, judged at the four process crossings.
 
 .. list-table::
    :header-rows: 1
@@ -50,45 +50,45 @@ The LNA's rows use its sp, noise and headroom benches. The block rows are those 
      - ff_wcs
    * - S21 minimum, high gain (dB)
      - at least 10
-     - 14.76
-     - 13.85
-     - 11.67
-     - 18.03
+     - 16.31
+     - 15.00
+     - 13.48
+     - 19.35
    * - S11 maximum, high / low gain (dB)
      - at most -7
-     - -10.55 / -10.29
-     - -11.42 / -10.93
-     - -13.01 / -12.24
-     - -8.82 / -8.59
+     - -10.03 / -10.08
+     - -11.15 / -10.70
+     - -11.97 / -11.52
+     - -8.90 / -8.70
    * - Gain step at 6 GHz (dB)
      - 8 to 12
-     - 8.96
-     - 9.51
-     - 9.22
-     - 9.66
+     - 9.61
+     - 10.16
+     - 9.76
+     - 10.37
    * - Noise figure maximum (dB)
      - at most 5.0
-     - 2.46
-     - 3.62
-     - 4.00
-     - 2.12
+     - 2.67
+     - 3.97
+     - 4.26
+     - 2.39
    * - Rollett K minimum, high / low gain
      - above 1
-     - 5.3 / 79
-     - 9.6 / 91
-     - 12.0 / 99
-     - 3.5 / 65
+     - 3.9 / 76
+     - 4.7 / 68
+     - 5.7 / 71
+     - 2.7 / 70
    * - \|delta\| maximum, high / low gain
      - below 1
-     - 0.67 / 0.67
-     - 0.60 / 0.59
-     - 0.58 / 0.58
-     - 0.69 / 0.69
+     - 0.982 / 0.982
+     - 0.977 / 0.977
+     - 0.981 / 0.981
+     - 0.979 / 0.979
    * - Smallest vds less vdsat (mV)
      - at least 50
      - 81.4
      - 87.9
-     - 67.8
+     - 67.7
      - 170.5
    * - lna_cg: gm + gmb at 4.3 mA (mS)
      - at least 28
@@ -110,27 +110,98 @@ The LNA's rows use its sp, noise and headroom benches. The block rows are those 
      - -4.72
    * - lna_gsw: switch on-resistance (ohm)
      - at most 30
-     - 17.85
-     - 18.63
-     - 20.73
-     - 12.24
+     - 17.84
+     - 18.62
+     - 20.72
+     - 12.23
    * - lna_bias: CG current (mA)
      - 3.85 to 4.75
-     - 3.97
-     - 4.22
-     - **3.72**
-     - **4.94**
+     - 3.94
+     - 4.27
+     - 3.95
+     - 4.71
 
-Every row of the specification holds at the crossings. Two findings came out of them.
+Every row holds at the process crossings. Two findings came out of earlier runs of them.
 
-The first run, with R_pcas at 33 um, gave a smallest margin of 47.4 mV at ss_bcs, in MP_sf of the follower line. The bcs resistor lowers the drop that sets the cascode gate, and so the vds of the lower device. R_pcas went to 37 um, which shares the drop between MP_sf and its cascode over both passive extremes. The margin is now 67.8 mV there and 79 mV at ss_hot.
+The first run, with R_pcas at 33 um, gave a smallest margin of 47.4 mV at ss_bcs, in MP_sf of the follower line. The bcs resistor lowers the drop that sets the cascode gate, and so the vds of the lower device. R_pcas went to 37 um, which shares the drop between MP_sf and its cascode over both passive extremes.
 
-The CG current leaves the bias block's own window of 3.85 to 4.75 mA at ss_bcs (3.72 mA) and ff_wcs (4.94 mA). The replica copies the coil's DC drop with an rsil resistor, whose sheet resistance moves with the resistor corner while the coil's does not. The input match, which this current sets, still holds there (S11 of -8.8 dB at ff_wcs against -7 dB). The case is listed in signoff/pending. A resistor corner cannot be added to the rows of signoff/lna.toml without changing the locked corners, so it stays in this record.
+The CG current used to leave the bias block's own window at ss_bcs (3.72 mA) and ff_wcs (4.94 mA), because the replica copied the coil's DC drop with an rsil resistor whose sheet resistance moves with the resistor corner while the coil's does not. The replica now sits on VSS with no resistor, and the current stays inside the window at every crossing (3.94 to 4.71 mA).
+
+Coil resistance
+---------------
+
+Every coil's DC resistance halved and doubled, from the same run:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt, half
+     - tt, double
+     - ss_hot, half
+     - ss_hot, double
+   * - S21 minimum, high gain (dB)
+     - at least 10
+     - 17.28
+     - 16.05
+     - 14.85
+     - 12.94
+   * - S11 maximum, high / low gain (dB)
+     - at most -7
+     - -9.66 / -9.37
+     - -11.48 / -10.95
+     - -11.25 / -10.99
+     - -13.64 / -12.68
+   * - Gain step at 6 GHz (dB)
+     - 8 to 12
+     - 10.29
+     - 10.55
+     - 9.55
+     - 9.82
+   * - Noise figure maximum (dB)
+     - at most 5.0
+     - 3.01
+     - 3.50
+     - 4.04
+     - 4.70
+   * - Rollett K minimum, high / low gain
+     - above 1
+     - 2.9 / 60
+     - 6.2 / 81
+     - 5.0 / 88
+     - 11.3 / 128
+   * - \|delta\| maximum, high / low gain
+     - below 1
+     - 0.986 / 0.986
+     - 0.970 / 0.970
+     - 0.981 / 0.981
+     - 0.958 / 0.958
+   * - Smallest vds less vdsat (mV)
+     - at least 50
+     - 119.3
+     - 119.3
+     - 79.2
+     - 79.2
+   * - Supply power (mW)
+     - at most 17 at tt
+     - 14.83
+     - 13.59
+     -
+     -
+   * - CG current, in Ls1 (mA)
+     -
+     - 4.66
+     - 3.75
+     -
+     -
+
+Every locked row holds. The CG bias copies no coil drop, so M1's current follows the coils' DC resistance, from 4.66 to 3.75 mA at tt against 4.30 mA nominal. Doubled resistance costs the most at ss_hot, where the noise figure reaches 4.70 dB against 5.0 dB.
 
 Mismatch
 --------
 
-Command: ``make mismatch``, which runs ``signoff sim signoff/lna.toml sp --corner tt --samples 100`` on the extracted core. It took 2 minutes on 8 cores. CI keeps its ten samples in the rows s21_hg_mismatch and gain_step_mismatch.
+Command: ``make mismatch``, which runs ``signoff sim signoff/lna.toml sp --corner tt --samples 100`` on the extracted core. CI keeps its ten samples in the rows s21_hg_mismatch and gain_step_mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -140,24 +211,28 @@ Command: ``make mismatch``, which runs ``signoff sim signoff/lna.toml sp --corne
      - Range over 100 samples
      - Sigma
    * - S21 minimum, 3.1 to 8.0 GHz, high gain (dB)
-     - 15.33
-     - 14.68 to 16.11
-     - 0.25
+     - 16.87
+     - 16.24 to 17.44
+     - 0.22
    * - Gain step at 6 GHz (dB)
-     - 9.71
-     - 9.02 to 10.36
-     - 0.25
+     - 10.38
+     - 9.97 to 10.87
+     - 0.18
    * - S11 maximum, high gain (dB)
-     - -10.53
-     - -10.97 to -10.02
-     - 0.21
+     - -10.28
+     - -11.41 to -9.53
+     - 0.33
    * - S11 maximum, low gain (dB)
-     - -10.17
-     - -10.54 to -9.73
-     - 0.17
+     - -9.94
+     - -10.97 to -9.21
+     - 0.31
    * - Low-gain S21 at 6 GHz (dB)
-     - 7.67
-     - 6.42 to 9.30
-     - 0.53
+     - 7.28
+     - 6.13 to 8.26
+     - 0.41
+   * - Rollett K minimum, 0.1 to 30 GHz, high gain
+     - 3.84
+     - 3.40 to 4.31
+     - 0.16
 
-Every sample meets the specification's rows. The stretch S11 of -10 dB, which is judged at nominal, holds in every sample in the high-gain range and is missed by some in the low-gain range.
+Every sample meets the specification's rows. The stretch S11 of -10 dB, which is judged at nominal, is missed by some samples in both ranges.

@@ -108,6 +108,56 @@ The first cut of the whole circuit was read as netlists, schematics and waveform
      - Each leaf is a wired xschem drawing, the .sch files are the source and the generator is gone. The netlists are the same circuit apart from the repairs of findings 13 and 14, checked by comparing sorted device lines.
      - LVS of each drawn leaf against its schematic, in its own configuration
 
+Review of the drawn core
+------------------------
+
+The signed-off drawn core was read as netlists, schematics, layout scripts and run folders, and tried on copies as an IP user would fit it: the interstage against Lo and Kiang's equations, coils with a drawn coil's DC resistance, a DC-grounded antenna, a bond wire with wiring at the CG gate, the model across the band, and the README's commands from a fresh clone. The figures in the fix column come from ``signoff run signoff/lna.toml`` on this revision unless they name another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 17
+     - With the interstage cut at Cc, the CG tank resonated at 4.04 GHz and the series tank at 5.85 GHz, 45 % apart, so neither split peak was a full conjugate match (0.52 and 0.74 of the available power).
+     - high
+     - Ld1 4.6 nH, Lg2 5.5 nH and Ls2 0.25 nH put both tanks near 5.3 GHz (ratio 0.964 to 0.992 over the corners). The split peaks sit at 3.42 and 7.62 GHz at tt with 0.93 and 0.89 of the available power, against 3.49 and 8.11 GHz predicted from R1/R2 and Q by Section III.
+     - tank bench (``lna.tank``), project row tank_ratio at every corner
+   * - 18
+     - The CG bias copied a DC drop that only the coil model had. With Ls1 at 3 ohm DC, M1 ran at 7.3 mA, the supply power reached 17.9 mW at tt and S11 -6.8 dB at ff_cold.
+     - high
+     - The coil model has a drawn TopMetal2 coil's DC resistance and a skin ladder for Q = 10 at 6 GHz. The CG replica lost its rsil and sits on VSS. M1 runs at 3.91 to 4.69 mA over the corners, and every locked row holds with the coils' DC resistance halved and doubled.
+     - power and sp benches; ``make crossings`` at tt and ss_hot with the DC resistance halved and doubled (Crossings and mismatch); tests/test_coils.py
+   * - 19
+     - A DC-grounded antenna (1 ohm at RFIN) put M1 at 8.1 mA, 18.8 mW at tt and S11 at -6.9 dB.
+     - medium
+     - A 10 pF cap_cmim DC block sits inside the core at RFIN, and the benches drive RFIN without a board capacitor.
+     - ``make grounded-antenna`` (22 nH shunt coil at RFIN, sp and power at tt, recorded below)
+   * - 20
+     - With 0.1 nH between M1's gate and its bypass and 1 nH at the source, a kick grew into a 49 GHz oscillation.
+     - high
+     - The 5 pF bypass moved into lna_cg beside M1, and a 4 ohm rsil damps the gate. At twice the drawn wiring estimate (0.1 nH, the floor) the kick decays by 117.7 to 124.4 dB in 10 ns, and K stays above 4.7e6 with mu above 1.04 from 30 to 100 GHz.
+     - kick bench, project row kick at every corner; rows k_hg_hf, k_lg_hf, delta_hg_hf, delta_lg_hf; planted fault cg_gate_damping; ``make kick-wiring`` with 0.3 nH
+   * - 21
+     - ``make sp`` failed from a fresh clone, the README had no set-up line, and the Touchstone reader accepted a 75 ohm file and an unknown frequency unit.
+     - medium
+     - ``make sp`` builds the layout first and runs the noise bench too. The README opens Use with the set-up command. The reader refuses any reference other than 50 ohm and any unit but Hz, kHz, MHz and GHz, and reads UTF-8 comments.
+     - tests/test_readers.py; a fresh clone with an empty HOME running the README's commands
+   * - 22
+     - The low-gain range is usable near 6 GHz only. Its step was 21.8 and 19.6 dB at 3.1 and 8.0 GHz at tt.
+     - medium
+     - Open. On this revision the step is 22.8 dB at 3.1 GHz and 19.2 dB at 8.0 GHz at tt, against 10.4 dB at 6 GHz.
+     - sp bench figures step_3g1_db and step_8g_db
+   * - 23
+     - The model holds at 6 GHz only. Over the band its S21 was off by up to 0.77 dB and its phase by up to 19 degrees.
+     - medium
+     - Open. The locked 6 GHz error is 0.34 to 0.78 dB on this revision. The band error was not measured again.
+     - model bench, row model_s21
+
 Recorded runs
 -------------
 
@@ -119,5 +169,9 @@ The redrawn schematics of finding 16 were checked against the first cut by netli
 - M1, M2, M2c and M3 are finger arrays (finding 13). M1 is 104 um wide in place of 84 um, M2c 102 um in place of 68 um, M3 88 um in place of 44 um and M4 144 um in place of 48 um (finding 14).
 - Rd2 is 1.2 um long in place of 2.73 um, for the low-gain linearity.
 - In lna_bias the cascodes of the reference and of both CS copies are gone, the reference is a diode, the gain switch drives the switched CS copy's gate (pgate_gain in place of pcas_gain), the CG copy has 41 fingers in place of 46, the CG replica is 2.5 um wide, the follower replica 3 um, and R_pcas is 37 um long (finding 14).
+
+Finding 19 is covered by ``make grounded-antenna``, which runs the sp and power benches at tt with a 22 nH shunt coil (1 ohm at DC) from RFIN to ground. It gave S11 of -9.88 dB (high gain) and -10.10 dB (low gain), a high-gain S21 minimum of 16.89 dB, a step of 10.37 dB and a supply power of 14.34 mW, the same as without the coil, since the DC block keeps the coil off the CG bias.
+
+Finding 20 is also covered by ``make kick-wiring``, the kick bench with 0.3 nH of CG gate wiring in place of the drawn estimate. The kick decayed by 122.4 dB at tt and 125.4 dB at ss_cold. The planted fault cg_gate_damping, which leaves the gate loop undamped, grew the kick by 11.6 dB at tt and 13.8 dB at ff_cold and decayed it by only 11.6 dB at ss_cold, with 0.1 nH, in the faults of the sign-off run. At ss_hot it still decayed by 124 dB.
 
 The crossings and the long mismatch run are recorded in Crossings and mismatch.

@@ -128,6 +128,36 @@ The model first wrote each coil as a voltage contribution on a named branch, V(c
 
 The first transient of the model also grew without bound. The CS gate had no DC path then, so the operating point was singular at the inner gate, and the fit had left the transconductance's own phase out of the source admittance, which put -67 fF at S2. With the gate feed of the block (its 1 MHz gate conductance) and the corrected fit, S2 carries +67 fF and the two-tone settles.
 
+Interstage tanks 45 % apart
+---------------------------
+
+The design review found the CG tank at 4.04 GHz and the series tank at 5.85 GHz on the extracted core at tt, with the interstage cut at Cc, so neither split peak was a full conjugate match (0.52 and 0.74 of the available power). Our tank bench (``lna.tank``) reads the same figures on that revision. Moving both tanks to one centre took four attempts, each a scratch run on a flat copy of the extracted leaves at tt, with the cell and coil changes described in the next notes.
+
+1. Both tanks near 5.0 GHz (Ld1 4.9 to 5.2 nH, Lg2 6.0 to 6.4 nH, the first coil model below). The tanks sat within 5 %, but S21 peaked at 27.7 dB at 3.1 GHz, the step at 6 GHz rose to 12.8 to 15.2 dB, and the noise figure at 8 GHz and ss_hot reached 5.1 dB. The cause is the CS gain at the split peaks. At the lower peak the CS gate voltage is sqrt(R1/4R2) times omega0/omega above its value at the centre, about 11 dB with R1/R2 near 20, and the upper peak had moved in to 7.0 GHz.
+2. Ls2 from 0.13 to 0.25 to 0.4 nH, which raises R2 (omega_T Ls2), and a larger Cc. The 3.1 GHz peak fell by about 2 dB only, and a larger Cc with the same Lg2 moved the series tank 15 % above the CG tank.
+3. The centre raised to 5.3 to 5.6 GHz (Ld1 4.2 to 4.6 nH, Lg2 5.0 to 5.5 nH). The 8 GHz edge recovered (noise figure 4.1 to 4.2 dB at ss_hot), but at ff_cold S11 reached -7.0 dB at 3.1 GHz and Rollett K fell to 1.02 at 3.2 GHz, where S21 was 29 dB and S12 -36 dB.
+4. The first coil model with a real DC resistance had a single skin branch, which left Q at 12.2 at 3.1 GHz and 8.7 at 8.0 GHz. That low-frequency Q, unlike the loss of a real spiral that rises about as the root of frequency, sharpened the lower peak. The coil model now has a two-section ladder (Q 8.6 at 3.1 GHz, 11.0 at 8.0 GHz), and with the centre near 5.3 GHz (Ld1 4.6 nH, Lg2 5.5 nH, Ls2 0.25 nH, Ls1 6.0 nH) and Rsh 1.2 um long the scratch run gave S21 of 16.9 to 23.4 dB, K of at least 2.2 at ff_cold, a step of 10.4 dB and a tank ratio of 0.98 at tt. That is the circuit as built.
+
+Coil drop copied by the CG replica
+----------------------------------
+
+The coil model used to put its 6 GHz loss (21 ohm for Ls1) at DC too, and the CG replica carried an rsil resistor to copy that drop. With a drawn coil's DC resistance of about 4 ohm, the same bias gave M1 7.19 mA in place of 4.28 mA and S11 of -7.3 dB at tt (scratch run). The rsil is gone and the replica's source sits on VSS, with the replica at 2.3 um so that M1 runs at 4.3 mA with the coil's real drop. Without the copy, M1's current follows the coil's DC resistance: the scratch runs gave 4.66 and 3.75 mA at tt with the resistance halved and doubled. The temperature compensation of the note "Replica resistor temperature coefficient" went with the rsil.
+
+DC-grounded antenna
+-------------------
+
+Behind a DC path at RFIN the CG bias collapsed (design review, finding 19). A 10 pF cap_cmim block now sits inside the core between RFIN and M1's source, and Ls1 hangs on the source side. A 5 pF block cost 0.3 dB of S11 at tt and brought the low-frequency |delta| to 0.992, so the block is 10 pF (scratch runs). The bench's 100 pF board capacitor is gone. |delta| at 0.1 GHz is now 0.98, since the block and Ls1 reflect nearly all of a 100 MHz signal at the input while the output coupling does the same at the output.
+
+CG gate oscillation
+-------------------
+
+With 0.1 nH between M1's gate and its 5 pF bypass and 1 nH in front of RFIN, a 40 fC kick at RFIN grew (-10.5 dB from the first to the last nanosecond of 10 ns) and 0.3 nH held a steady oscillation (scratch kick runs at tt). A series gate resistor between the gate bus and the bypass damps the loop. 2 ohm decayed the kick by more than 95 dB with 0.1 to 0.3 nH at tt, but at 0.3 nH with the final tanks it still grew at tt, ss_cold and ff_cold (-8 to -10 dB), and the sp bench read |S11| of 1.26 at 28 GHz. 4 ohm decays 0.3 nH by 117 dB or more at tt and ff_cold, and is the value built (rsil 4 um by 1 um in lna_cg). Its noise cost, from scratch noise runs with 0.06 nH of wiring, is 0.1 dB for 2 ohm and about 0.24 dB for 5 ohm at tt, and the same at ss_hot. The bypass now sits inside lna_cg beside M1, its bottom plate on M1's guard ring.
+
+Floating node in the tank bench
+-------------------------------
+
+The first tank bench cut Cc from X and drove the cut plate with an AC current source only, so the plate had no DC path. The operating point fell back to a transient one, which failed with a time step too small. A 1 Gohm resistor now holds the plate at DC, which leaves the series tank's impedance (about 50 ohm at resonance) unchanged.
+
 Where the circuit differs from the architecture
 -----------------------------------------------
 
@@ -147,13 +177,16 @@ The budgets of the architecture were targets for the first cut. The circuit diff
      - 14.3 mW
    * - Ls1 and its DC drop
      - 50 to 90 mV
-     - 5.6 nH, 0.09 V at tt
+     - 6.0 nH behind a 10 pF DC block, 4.5 ohm at DC, 19 mV at tt
+   * - Interstage centre
+     - near 5.0 GHz
+     - near 5.3 GHz for both tanks, because a lower centre brought the upper peak in to 7 GHz and cost the 8 GHz edge
    * - Low-gain CS current
      - half
      - 0.4 of the high-gain current
    * - Total shunt Rsh at tt
      - not set
-     - about 44 ohm, with a 2 pF block and a 44 um switch
+     - about 57 ohm, with a 2 pF block and a 44 um switch
    * - Cascode gate of M2c
      - from the bias block
      - VDD through 5.6 kohm, decoupled in the core, because the bias block has no headroom for it
