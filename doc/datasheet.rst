@@ -207,7 +207,7 @@ Unless a row says otherwise, every figure below is taken from the extracted layo
      - not run
      - extracted
 
-The IREF, headroom, transient-gain, tank, kick and 30 to 100 GHz rows are the project's own, added to the specification's. The IIP3 limit holds at tt, where the specification states it. At the other corners the model reads -3.4 dBm (ss_hot), -5.6 dBm (ss_cold) and -3.8 dBm (ff_cold), so a receiver that needs -5 dBm when cold must allow for it. Between 30 and 100 GHz the gain is far below 0 dB, so K is large, and the Edwards-Sinsky mu stays at 1.042 to 1.049 over the corners in both ranges. The |delta| of 0.98 in the specification's window sits at 0.1 GHz, where the DC block with Ls1 and the output coupling reflect nearly all of the signal at both ports.
+The IREF, headroom, transient-gain, tank, kick and 30 to 100 GHz rows are the project's own, added to the specification's. The IIP3 limit holds at tt, where the specification states it. At the other corners the model reads -3.4 dBm (ss_hot), -5.6 dBm (ss_cold) and -3.8 dBm (ff_cold), so a receiver that needs -5 dBm when cold must allow for it. Between 30 and 100 GHz the gain is far below 0 dB, so K is large, and the Edwards-Sinsky mu stays at 1.042 to 1.049 over the corners in both ranges. The \|delta\| of 0.98 in the specification's window sits at 0.1 GHz, where the DC block with Ls1 and the output coupling reflect nearly all of the signal at both ports.
 
 Other figures of the same run:
 
@@ -370,17 +370,17 @@ The IIP3 row is judged on the Verilog-A model, in a two-tone transient at 5.995 
      - Tone gain (dB)
      - Command
    * - Model, tt
-     - -4.02
+     - -3.50
      - 3.03
-     - 7.61
+     - 7.28
      - ``signoff run signoff/lna.toml`` (model bench)
    * - Extracted transistors, tt
-     - -4.32
-     - 3.01
-     - 7.61
+     - -2.91
+     - 2.98
+     - 7.22
      - ``make two-tone``
 
-The two agree within 0.3 dB, and both sit 0.7 to 1 dB above the limit. The margin is thin because a smaller CS load, which would raise the low-gain IIP3, also lowers the high-gain S21 at ss_hot (with Rd2 at 150 ohm, -3.7 dBm and 12.3 dB in scratch runs of the design failure notes).
+The two agree within 0.6 dB, with the model on the low side, and both sit 1.5 to 2.1 dB above the limit. Before the interstage was retuned, the transistors read -4.32 dBm, and -5.06 dBm with Ls1 at 3 ohm of DC resistance (design review, finding 18). The plot is of the model's products, from the sign-off run.
 
 .. image:: plot_two_tone.png
 

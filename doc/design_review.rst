@@ -174,4 +174,8 @@ Finding 19 is covered by ``make grounded-antenna``, which runs the sp and power 
 
 Finding 20 is also covered by ``make kick-wiring``, the kick bench with 0.3 nH of CG gate wiring in place of the drawn estimate. The kick decayed by 122.4 dB at tt and 125.4 dB at ss_cold. The planted fault cg_gate_damping, which leaves the gate loop undamped, grew the kick by 11.6 dB at tt and 13.8 dB at ff_cold and decayed it by only 11.6 dB at ss_cold, with 0.1 nH, in the faults of the sign-off run. At ss_hot it still decayed by 124 dB.
 
+After the change of finding 18, ``make two-tone`` read an IIP3 of -2.91 dBm at tt in the low-gain range on the extracted transistors (slope 2.98), beside -3.50 dBm from the model in the sign-off run.
+
+Finding 21 is covered by a fresh clone of this revision with an empty HOME, which ran ``python3 -m pip install -r requirements.txt`` and ``make sp`` in 85 s and printed the S-parameter and noise figures at tt.
+
 The crossings and the long mismatch run are recorded in Crossings and mismatch.

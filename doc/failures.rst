@@ -146,12 +146,12 @@ The coil model used to put its 6 GHz loss (21 ohm for Ls1) at DC too, and the CG
 DC-grounded antenna
 -------------------
 
-Behind a DC path at RFIN the CG bias collapsed (design review, finding 19). A 10 pF cap_cmim block now sits inside the core between RFIN and M1's source, and Ls1 hangs on the source side. A 5 pF block cost 0.3 dB of S11 at tt and brought the low-frequency |delta| to 0.992, so the block is 10 pF (scratch runs). The bench's 100 pF board capacitor is gone. |delta| at 0.1 GHz is now 0.98, since the block and Ls1 reflect nearly all of a 100 MHz signal at the input while the output coupling does the same at the output.
+Behind a DC path at RFIN the CG bias collapsed (design review, finding 19). A 10 pF cap_cmim block now sits inside the core between RFIN and M1's source, and Ls1 hangs on the source side. A 5 pF block cost 0.3 dB of S11 at tt and brought the low-frequency \|delta\| to 0.992, so the block is 10 pF (scratch runs). The bench's 100 pF board capacitor is gone. \|delta\| at 0.1 GHz is now 0.98, since the block and Ls1 reflect nearly all of a 100 MHz signal at the input while the output coupling does the same at the output.
 
 CG gate oscillation
 -------------------
 
-With 0.1 nH between M1's gate and its 5 pF bypass and 1 nH in front of RFIN, a 40 fC kick at RFIN grew (-10.5 dB from the first to the last nanosecond of 10 ns) and 0.3 nH held a steady oscillation (scratch kick runs at tt). A series gate resistor between the gate bus and the bypass damps the loop. 2 ohm decayed the kick by more than 95 dB with 0.1 to 0.3 nH at tt, but at 0.3 nH with the final tanks it still grew at tt, ss_cold and ff_cold (-8 to -10 dB), and the sp bench read |S11| of 1.26 at 28 GHz. 4 ohm decays 0.3 nH by 117 dB or more at tt and ff_cold, and is the value built (rsil 4 um by 1 um in lna_cg). Its noise cost, from scratch noise runs with 0.06 nH of wiring, is 0.1 dB for 2 ohm and about 0.24 dB for 5 ohm at tt, and the same at ss_hot. The bypass now sits inside lna_cg beside M1, its bottom plate on M1's guard ring.
+With 0.1 nH between M1's gate and its 5 pF bypass and 1 nH in front of RFIN, a 40 fC kick at RFIN grew (-10.5 dB from the first to the last nanosecond of 10 ns) and 0.3 nH held a steady oscillation (scratch kick runs at tt). A series gate resistor between the gate bus and the bypass damps the loop. 2 ohm decayed the kick by more than 95 dB with 0.1 to 0.3 nH at tt, but at 0.3 nH with the final tanks it still grew at tt, ss_cold and ff_cold (-8 to -10 dB), and the sp bench read \|S11\| of 1.26 at 28 GHz. 4 ohm decays 0.3 nH by 117 dB or more at tt and ff_cold, and is the value built (rsil 4 um by 1 um in lna_cg). Its noise cost, from scratch noise runs with 0.06 nH of wiring, is 0.1 dB for 2 ohm and about 0.24 dB for 5 ohm at tt, and the same at ss_hot. The bypass now sits inside lna_cg beside M1, its bottom plate on M1's guard ring.
 
 Floating node in the tank bench
 -------------------------------

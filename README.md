@@ -75,7 +75,7 @@ Other figures of the same run:
 
 The low-gain range is narrow-band. Its S21 peaks near 5.5 GHz, where the step row at 6 GHz holds, and the step grows to about 20 dB at both band edges, because the shunt at X pulls the CG tank's resistance under the CS input resistance and the two conjugate-match peaks merge. The supply power of 17.2 mW at ff_cold is at 1.32 V, and the limit applies at 1.2 V and tt.
 
-The IIP3 row is judged on the Verilog-A model (models/lna.va), whose parameters the model bench fits at each corner from simulations of the extracted blocks. Its two-tone at tt reads -3.5 dBm. The limit applies at tt only, and the model reads -5.6 dBm at ss_cold.
+The IIP3 row is judged on the Verilog-A model (models/lna.va), whose parameters the model bench fits at each corner from simulations of the extracted blocks. Its two-tone at tt reads -3.5 dBm, and the same two-tone on the extracted transistors (`make two-tone`) reads -2.9 dBm. The limit applies at tt only, and the model reads -5.6 dBm at ss_cold.
 
 ### Coils, DC block and gate damping
 
