@@ -157,3 +157,25 @@ def read_noise(path):
     inoise = data[:, header.index(NOISE_VECTOR)]
     _check_increasing(path, freq)
     return freq, inoise
+
+
+def read_wrdata(path, vectors):
+    """Scale and value columns of an ngspice wrdata file of real vectors, each
+    written with its own copy of the scale."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: file not found")
+    try:
+        data = np.loadtxt(path, ndmin=2)
+    except ValueError as error:
+        raise MeasurementError(f"{path}: not numeric ({error})") from error
+    if data.shape[1] != 2 * vectors or data.shape[0] < 2:
+        raise MeasurementError(f"{path}: expected at least 2 rows of {2 * vectors} columns "
+                               f"(scale and value of {vectors} vectors), found {data.shape}")
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: NaN or infinite entries")
+    scale = data[:, 0]
+    if np.any(data[:, 0::2] != scale[:, None]):
+        raise MeasurementError(f"{path}: the vectors do not share one scale")
+    return scale, [data[:, 2 * index + 1] for index in range(vectors)]
+

@@ -8,6 +8,7 @@ from pathlib import Path
 import numpy as np
 
 from . import cli
+from .readers import read_wrdata
 from .rf import MeasurementError
 from .spice import run_ngspice
 
@@ -168,21 +169,11 @@ def analyse(freq, zp, zs):
 
 
 def read_impedances(path):
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: file not found")
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except ValueError as error:
-        raise MeasurementError(f"{path}: not numeric ({error})") from error
-    if data.shape[1] != 8 or data.shape[0] < 3:
-        raise MeasurementError(f"{path}: expected at least 3 rows of 8 columns, found {data.shape}")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: NaN or infinite entries")
-    freq = data[:, 0]
+    """Frequencies and the two tank impedances from the tank bench's wrdata file."""
+    freq, (zp_real, zp_imag, zs_real, zs_imag) = read_wrdata(path, 4)
     if np.any(np.diff(freq) <= 0):
         raise MeasurementError(f"{path}: frequencies are not strictly increasing")
-    return freq, data[:, 1] + 1j * data[:, 3], data[:, 5] + 1j * data[:, 7]
+    return freq, zp_real + 1j * zp_imag, zs_real + 1j * zs_imag
 
 
 # Entry

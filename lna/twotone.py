@@ -4,6 +4,7 @@ import math
 
 import numpy as np
 
+from .readers import read_wrdata
 from .rf import MeasurementError
 
 LOAD_RESISTANCE = 50.0
@@ -83,10 +84,5 @@ def im3_slope(levels_dbm, intermods_dbm):
 
 def read_waveform(path):
     """Time and value columns of an ngspice wrdata file."""
-    try:
-        data = np.loadtxt(path, ndmin=2)
-    except (OSError, ValueError) as error:
-        raise MeasurementError(f"{path}: cannot read the waveform ({error})") from error
-    if data.shape[1] != 2 or data.shape[0] < 2:
-        raise MeasurementError(f"{path}: expected two columns of time and value")
-    return data[:, 0], data[:, 1]
+    time, (values,) = read_wrdata(path, 1)
+    return time, values

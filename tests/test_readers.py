@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from lna.readers import read_s2p
+from lna.readers import read_s2p, read_wrdata
 from lna.rf import MeasurementError, db20
 
 GHZ = 1e9
@@ -88,3 +88,29 @@ def test_latin_1_comment_raises(tmp_path):
     path.write_bytes(f"! 27 \xb0C\n# Hz S RI R 50\n1 {ROW}\n".encode("latin-1"))
     with pytest.raises(MeasurementError, match=r"latin\.s2p: not UTF-8 text"):
         read_s2p(path)
+
+
+# ngspice wrdata files
+
+def test_wrdata_columns(tmp_path):
+    path = tmp_path / "two.txt"
+    path.write_text("1e9 0.5 1e9 -2\n2e9 0.25 2e9 -4\n")
+    scale, (first, second) = read_wrdata(path, 2)
+    assert scale == pytest.approx([1e9, 2e9])
+    assert first == pytest.approx([0.5, 0.25])
+    assert second == pytest.approx([-2, -4])
+
+
+@pytest.mark.parametrize("text", [
+    "1e9 0.5 1e9\n2e9 0.25 2e9\n",
+    "1e9 0.5 1e9 -2\n2e9 0.25 3e9 -4\n",
+    "1e9 0.5 1e9 nan\n2e9 0.25 2e9 -4\n",
+    "1e9 0.5 1e9 -2\n",
+], ids=["columns", "scales", "nan", "one row"])
+def test_wrdata_refuses_bad_files(tmp_path, text):
+    path = tmp_path / "bad.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        read_wrdata(path, 2)
+    with pytest.raises(MeasurementError, match="not found"):
+        read_wrdata(tmp_path / "absent.txt", 2)
