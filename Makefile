@@ -48,11 +48,15 @@ doc/layout_%.png: build/gds/%.gds layout/render.py
 test: netlists
 	$(PYTHON) -m pytest -q tests
 
-# whole sign-off: the open items first, so that each verdict stays the last line
+# whole sign-off: the open items first, each verdict the last line of its
+# run, and the time of all runs after them. bash's time counts the CPU of
+# every simulation that signoff waits for.
+signoff: SHELL := /bin/bash
 signoff: netlists layout model
 	@echo "Open items (signoff/pending):"
 	@cat signoff/pending
-	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+	@TIMEFORMAT='Sign-off time: %0R s wall, %0U s user and %0S s system CPU'; \
+	time (for config in $(CONFIGS); do signoff run $$config || exit 1; done)
 
 check: test signoff
 

@@ -25,9 +25,15 @@ cpout rfout 0 30f
 .control
 save rfout vdd
 
-* Steps are capped at 10 ps, a sixteenth of the tone period. Left to its
-* default, ngspice caps them at the 4 ps print step through the whole wake-up.
-tran 4p 350n 0 10p
+* The wake-up runs at the steps that accuracy alone sets, up to a fiftieth
+* of the run. Ten ns before the tone the run stops, and it resumes with the
+* steps capped at the 10 ps print step, a sixteenth of the tone period.
+set nostepsizelimit
+stop when time > 290n
+tran 10p 350n
+unset nostepsizelimit
+delete all
+resume
 
 * quadrature products for the tone amplitude at the output
 * They are formed after the run, because behavioural mixers in the deck

@@ -1,8 +1,7 @@
 LNA kick: a 20 ps current pulse into RFIN behind a bond wire, high-gain range
 
 .include netlist/lna_top.spice
-* twice the drawn gate-to-bypass estimate, and never under 0.1 nH
-.param cg_gate_inductance = {max(2*cg_gate_wire, 0.1n)}
+.param cg_gate_inductance = {cg_gate_margin}
 
 * supply through the package
 vsup vbat 0 {vdd}

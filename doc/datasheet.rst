@@ -194,6 +194,12 @@ Unless a row says otherwise, every figure below is taken from the extracted layo
      - 0.830, ff_cold / 0.824, ss_cold
      - not run
      - extracted
+   * - mu minimum, 0.1 to 100 GHz, CG gate wiring 0.1 nH, high / low gain
+     - above 1
+     - 1.005 / 1.005
+     - 1.004 / 1.004, ff_cold
+     - not run
+     - extracted
    * - Noise figure at tt, stretch (dB)
      - at most 4.0
      - 3.18
@@ -207,7 +213,7 @@ Unless a row says otherwise, every figure below is taken from the extracted layo
      - not run
      - extracted
 
-The IREF, headroom, transient-gain, tank, kick and 30 to 100 GHz rows are the project's own, added to the specification's. The IIP3 limit holds at tt, where the specification states it. At the other corners the model reads -3.4 dBm (ss_hot), -5.6 dBm (ss_cold) and -3.8 dBm (ff_cold), so a receiver that needs -5 dBm when cold must allow for it. Between 30 and 100 GHz the gain is far below 0 dB, so K is large, and the Edwards-Sinsky mu stays at 1.042 to 1.049 over the corners in both ranges. The \|delta\| of 0.98 in the specification's window sits at 0.1 GHz, where the DC block with Ls1 and the output coupling reflect nearly all of the signal at both ports.
+The IREF, headroom, transient-gain, tank, kick, 30 to 100 GHz and gate-wiring mu rows are the project's own, added to the specification's. The mu rows repeat the sp bench with the CG gate wiring at the kick bench's margin (0.1 nH). Their minimum sits at 0.1 GHz, where both ports reflect nearly all of the signal. The IIP3 limit holds at tt, where the specification states it. At the other corners the model reads -3.4 dBm (ss_hot), -5.6 dBm (ss_cold) and -3.8 dBm (ff_cold), so a receiver that needs -5 dBm when cold must allow for it. Between 30 and 100 GHz the gain is far below 0 dB, so K is large, and the Edwards-Sinsky mu stays at 1.042 to 1.049 over the corners in both ranges. The \|delta\| of 0.98 in the specification's window sits at 0.1 GHz, where the DC block with Ls1 and the output coupling reflect nearly all of the signal at both ports.
 
 Other figures of the same run:
 

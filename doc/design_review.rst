@@ -158,6 +158,26 @@ The signed-off drawn core was read as netlists, schematics, layout scripts and r
      - Open. The locked 6 GHz error is 0.34 to 0.78 dB on this revision. The band error was not measured again.
      - model bench, row model_s21
 
+Review of the retuned interstage
+--------------------------------
+
+The revision with both tanks at one centre, coils with a drawn coil's DC resistance, the DC block at RFIN and the damped CG gate was reviewed again on copies of its sign-off decks, together with the run time of its CI. The finding below is repaired on this revision. Findings 24 to 26 and 28 to 31 of the same review are open and not in this table yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 27
+     - CI was close to its time on a smaller machine. A clean clone passed in 80 minutes on 8 cores with other work running and used 258 CPU-minutes. The planted gate-damping fault made the kick oscillate, and ngspice then took 12 to 27 minutes a corner. The function bench's 350 ns wake-up at 10 ps steps took up to 23 minutes a corner.
+     - medium
+     - Two project rows hold the Edwards-Sinsky mu above 1 from 0.1 to 100 GHz in both ranges, from the sp bench with the CG gate wiring at the kick bench's margin (0.1 nH), and the gate-damping fault is aimed at the high-gain row. With the damping shorted, mu falls to -1.16 at 46.3 GHz at tt and -1.18 at ff_cold. The function bench runs the wake-up at the steps that accuracy sets and caps them at 10 ps only from 10 ns before the tone. Its gain moved by at most 0.002 dB at every corner. ``signoff run signoff/lna.toml`` took 323 s wall and 31 CPU-minutes on 8 cores.
+     - project rows mu_hg_gate and mu_lg_gate at every corner, planted fault cg_gate_damping; the function bench's row at every corner; the wall and CPU time that ``.ci/run`` prints
+
 Recorded runs
 -------------
 
@@ -172,7 +192,7 @@ The redrawn schematics of finding 16 were checked against the first cut by netli
 
 Finding 19 is covered by ``make grounded-antenna``, which runs the sp and power benches at tt with a 22 nH shunt coil (1 ohm at DC) from RFIN to ground. It gave S11 of -9.88 dB (high gain) and -10.10 dB (low gain), a high-gain S21 minimum of 16.89 dB, a step of 10.37 dB and a supply power of 14.34 mW, the same as without the coil, since the DC block keeps the coil off the CG bias.
 
-Finding 20 is also covered by ``make kick-wiring``, the kick bench with 0.3 nH of CG gate wiring in place of the drawn estimate. The kick decayed by 122.4 dB at tt and 125.4 dB at ss_cold. The planted fault cg_gate_damping, which leaves the gate loop undamped, grew the kick by 11.6 dB at tt and 13.8 dB at ff_cold and decayed it by only 11.6 dB at ss_cold, with 0.1 nH, in the faults of the sign-off run. At ss_hot it still decayed by 124 dB.
+Finding 20 is also covered by ``make kick-wiring``, the kick bench with 0.3 nH of CG gate wiring in place of the drawn estimate. The kick decayed by 122.4 dB at tt and 125.4 dB at ss_cold. The planted fault cg_gate_damping, which leaves the gate loop undamped, grew the kick by 11.6 dB at tt and 13.8 dB at ff_cold and decayed it by only 11.6 dB at ss_cold, with 0.1 nH, in the faults of an earlier sign-off run. At ss_hot it still decayed by 124 dB. Since finding 27 the fault is caught by the gate-wiring mu row, and the kick is no longer run on it.
 
 After the change of finding 18, ``make two-tone`` read an IIP3 of -2.91 dBm at tt in the low-gain range on the extracted transistors (slope 2.98), beside -3.50 dBm from the model in the sign-off run.
 

@@ -47,6 +47,14 @@ def measure(directory):
             if suffix:
                 stability.append(cli.figure(f"mu_{label}{suffix}_min", float(np.min(mu_factor(part)))))
 
+        # Whole sweep, where an undamped gate loop shows as mu under 1
+        whole_freq, whole = window(freq, s, STABILITY_LOW_HZ, STABILITY_TOP_HZ)
+        mu = mu_factor(whole)
+        lowest = int(np.argmin(mu))
+        stability += [cli.figure(f"mu_{label}_min", float(mu[lowest])),
+                      cli.figure(f"mu_{label}_min_ghz", whole_freq[lowest] / 1e9),
+                      cli.figure(f"s11_{label}_peak", float(np.max(np.abs(whole[:, 0, 0]))))]
+
     edges = band_edges(freq_high, s21_high, GAIN_THRESHOLD_DB, low=BAND_LOW_HZ, high=BAND_HIGH_HZ)
 
     lines = [

@@ -8,6 +8,9 @@
 .param cg_gate_wire = 0.035n
 .param cg_gate_inductance = {cg_gate_wire}
 
+* Margin for the stability benches: twice the estimate, never under 0.1 nH
+.param cg_gate_margin = {max(2*cg_gate_wire, 0.1n)}
+
 .subckt lna_core RFIN RFOUT IREF GAIN PD VDD VSS S1 X XC G2 S2 Y
 xcg X G1 GD VBCG S1 VSS lna_cg
 lgate G1 GD {cg_gate_inductance}

@@ -222,6 +222,15 @@ EXPECTED = {
     "delta_lg_hf_max": 0.05,
     "mu_lg_hf_min": 4.66667,
 
+    # Whole sweep: both files reach their lowest mu at 100 GHz, and their
+    # largest |S11| at 10 GHz (high gain) and 0.1 GHz (low gain)
+    "mu_hg_min": 4.66667,
+    "mu_hg_min_ghz": 100.0,
+    "s11_hg_peak": 0.79433,
+    "mu_lg_min": 4.66667,
+    "mu_lg_min_ghz": 100.0,
+    "s11_lg_peak": 0.79433,
+
     # 2 + 1.1 * (10 - 8) / (12 - 8) and 8 + (13 - 10) / (13 - 9)
     "band_low_ghz": 2.55,
     "band_high_ghz": 8.75,
@@ -289,6 +298,36 @@ def test_mu_of_potentially_unstable_two_port(cases):
 
     # S11 = 0.8j, S22 = 0.5j, delta = -0.8: mu = (1 - 0.64) / (|0.5j - 0.64j| + 0.4)
     assert mu_factor(s) == pytest.approx(0.36 / 0.54, abs=1e-9)
+
+
+def write_dip(path, dip_ghz, s11):
+    """A matched 6 dB attenuator from 0.1 to 100 GHz, but for one unstable point."""
+    lines = ["# Hz S RI R 50"]
+    for ghz in (0.1, 3.1, 6.0, 8.0, 10.0, 30.0, 47.0, 100.0):
+        if ghz == dip_ghz:
+            lines.append(f"{ghz * GHZ:.6e} 0 {s11} 4 0 0.1 0 0 0.5")
+        else:
+            lines.append(f"{ghz * GHZ:.6e} 0 0 0.5 0 0.5 0 0 0")
+    path.write_text("\n".join(lines) + "\n")
+
+
+@pytest.mark.parametrize("high, low", [((47.0, 1.1), (3.1, 0.8)), ((3.1, 0.8), (47.0, 1.1))])
+def test_sp_command_finds_each_range_lowest_mu(run_module, figures, tmp_path, high, low):
+    write_dip(tmp_path / "hg.s2p", *high)
+    write_dip(tmp_path / "lg.s2p", *low)
+    result = run_module("lna.sp", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed, _ = figures(result.stdout)
+
+    # S11 = j a, S22 = j 0.5, S12 S21 = 0.4, delta = -0.5 a - 0.4:
+    # mu = (1 - a^2) / (|0.5 j - (0.5 a + 0.4) j a| + 0.4)
+    def mu(a):
+        return (1 - a * a) / (abs(0.5 - (0.5 * a + 0.4) * a) + 0.4)
+
+    for label, (ghz, a) in (("hg", high), ("lg", low)):
+        assert printed[f"mu_{label}_min"] == pytest.approx(mu(a), abs=1e-4)
+        assert printed[f"mu_{label}_min_ghz"] == pytest.approx(ghz, abs=1e-4)
+        assert printed[f"s11_{label}_peak"] == pytest.approx(a, abs=1e-4)
 
 
 def test_window_needs_its_ends():

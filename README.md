@@ -36,10 +36,11 @@ The datasheet, doc/datasheet.rst, states every figure with its source, the plots
 | Kick decay, first to last ns of 10 ns (dB) | at least 20 | 121 | 122 | 124 | 118 | met |
 | Rollett K minimum, 30 to 100 GHz, high / low gain | above 1 | 5.5e6 / 1.1e7 | 6.4e6 / 1.3e7 | 6.5e6 / 1.4e7 | 4.7e6 / 1.0e7 | met |
 | \|delta\| maximum, 30 to 100 GHz, high / low gain | below 1 | 0.825 / 0.820 | 0.823 / 0.819 | 0.829 / 0.824 | 0.830 / 0.823 | met |
+| mu minimum, 0.1 to 100 GHz, CG gate wiring 0.1 nH, high / low gain | above 1 | 1.005 / 1.005 | 1.006 / 1.006 | 1.006 / 1.006 | 1.004 / 1.004 | met |
 | Noise figure at tt, stretch (dB) | at most 4.0 | 3.18 | | | | met (stretch) |
 | S11 at tt, stretch, high / low gain (dB) | at most -10 | -10.3 / -9.9 | | | | high met, low missed (stretch) |
 
-The IREF, headroom, tank, kick and 30 to 100 GHz rows are the project's own. The headroom row takes vds less vdsat of every MOS that carries more than 0.2 uA, from a transient 370 ns after PD release, and the bench names the device that sets it (MP_sf, the follower line's PMOS copy, at ss_hot). Ten mismatch samples at tt give a high-gain S21 minimum of 16.62 to 17.44 dB and a gain step of 10.08 to 10.70 dB. The stretch S11 of the low-gain range misses -10 dB at tt by 0.06 dB. It gates nothing and is listed in signoff/pending.
+The IREF, headroom, tank, kick, 30 to 100 GHz and gate-wiring mu rows are the project's own. The mu rows run the sp bench with the CG gate wiring at the kick bench's margin, twice the drawn estimate and at least 0.1 nH. Their lowest mu sits at 0.1 GHz, where the coupling capacitors reflect nearly all of the signal at both ports, and above 30 GHz mu stays at 1.043 to 1.049. With the gate damping shorted, mu falls to -1.16 near 46 GHz at tt (Planted faults). The headroom row takes vds less vdsat of every MOS that carries more than 0.2 uA, from a transient 370 ns after PD release, and the bench names the device that sets it (MP_sf, the follower line's PMOS copy, at ss_hot). Ten mismatch samples at tt give a high-gain S21 minimum of 16.62 to 17.44 dB and a gain step of 10.08 to 10.70 dB. The stretch S11 of the low-gain range misses -10 dB at tt by 0.06 dB. It gates nothing and is listed in signoff/pending.
 
 ### The interstage
 
@@ -111,7 +112,7 @@ The whole test, which netlists the schematics, draws the five leaves, runs the p
 
     make check
 
-`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. On this revision the LNA and each leaf end SIGNOFF PASS, and signoff/pending holds only the missed low-gain stretch S11, which gates nothing. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. The sign-off of the LNA took about 31 minutes on 8 cores, 20 of them in the planted faults, where the kick with the damping shorted oscillates and ngspice takes small steps.
+`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. On this revision the LNA and each leaf end SIGNOFF PASS, and signoff/pending holds only the missed low-gain stretch S11, which gates nothing. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. `make check` prints the wall time and the CPU time (user plus system) of the sign-off after the last verdict, and `.ci/run` prints its own wall time. On this revision `signoff run signoff/lna.toml` took 323 s wall and 31 CPU-minutes on 8 cores, 99 s of it in the planted faults. No bench takes more than about 2 minutes a corner.
 
 Runs recorded outside CI, in Crossings and mismatch and in the design review:
 
@@ -135,9 +136,9 @@ Each fault is a patch that the sign-off applies to a copy of the project, and th
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/gsw_on_pd.patch | the gain switch wired to PD at the core level | spec:gain_step in signoff/lna.toml |
-| tests/faults/cs_load_length.patch | RD2 drawn 1.6 um long in the schematic and the layout alike | spec:iip3_lg in signoff/lna.toml (the model reads -5.9 dBm at tt in a run of the model bench on a patched copy) |
+| tests/faults/cs_load_length.patch | RD2 drawn 1.6 um long in the schematic and the layout alike | spec:iip3_lg in signoff/lna.toml (the model reads -5.31 dBm at tt in the faults of the sign-off run) |
 | tests/faults/gsw_gate_via.patch | a missing via on the switch gate | lvs in signoff/lna_gsw.toml |
-| tests/faults/cg_gate_damping.patch | the bypass and the bias feed swapped at the two ends of the CG gate resistor, in the schematic and the layout alike, which leaves the gate loop undamped | spec:kick in signoff/lna.toml (decay -11.6, 11.6 and -13.8 dB at tt, ss_cold and ff_cold in the sign-off run) |
+| tests/faults/cg_gate_damping.patch | the bypass and the bias feed swapped at the two ends of the CG gate resistor, in the schematic and the layout alike, which leaves the gate loop undamped | spec:mu_hg_gate in signoff/lna.toml (mu -1.16 at 46.3 GHz at tt, -1.16 at ss_cold and -1.18 at ff_cold, in the faults of the sign-off run and in runs of the sp bench on a patched copy). The kick bench is not run on it, because the oscillating core forces ngspice into small steps for many minutes a corner. |
 
 ## Ports
 
@@ -151,7 +152,7 @@ Each fault is a patch that the sign-off applies to a copy of the project, and th
 | GAIN | input | CMOS, static | 1 selects the high-gain range, 0 the low-gain range; pulled to 1 by about 1 uA |
 | PD | input | CMOS, static | 1 powers the IP down; pulled to 1 by about 1 uA |
 
-After PD is released, the CG current reaches 95 % of its final value in 126 ns and the CS current in 255 ns at tt, and the CS current takes up to 313 ns at ss_cold (power bench, wake_cg_ns and wake_cs_ns, from the coil currents). The power and headroom benches therefore read the IP 370 to 400 ns after the release. The function bench reads it from 320 to 340 ns, and its gain_drift_db, the change between two 10 ns windows, stays under 0.02 dB at every corner.
+After PD is released, the CG current reaches 95 % of its final value in 126 ns and the CS current in 255 ns at tt, and the CS current takes up to 313 ns at ss_cold (power bench, wake_cg_ns and wake_cs_ns, from the coil currents). The power and headroom benches therefore read the IP 370 to 400 ns after the release. The function bench starts its tone at 300 ns and reads it from 330 to 350 ns, and its gain_drift_db, the change between two 10 ns windows, stays under 0.02 dB at every corner. Its transient runs the wake-up at the steps that accuracy alone sets, stops 10 ns before the tone and resumes with steps capped at 10 ps. It takes about 2 minutes a corner, against 7 to 8 minutes with the 10 ps cap from the start, and the gain of both agrees within 0.002 dB at every corner (runs of the function bench on this revision and on the one before).
 
 ## Tools
 
