@@ -112,7 +112,7 @@ The whole test, which netlists the schematics, draws the five leaves, runs the p
 
     make check
 
-`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. On this revision the LNA and each leaf end SIGNOFF PASS, and signoff/pending holds only the missed low-gain stretch S11, which gates nothing. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. `make check` prints the wall time and the CPU time (user plus system) of the sign-off after the last verdict, and `.ci/run` prints its own wall time. For this revision a clean clone with an empty HOME ran `.ci/run` in 537 s wall on 8 cores, and its sign-off of the LNA and the five leaves took 521 s wall and 45 CPU-minutes (2681 s user, 37 s system), so a 2-core machine needs about 25 minutes. No bench takes more than about 2 minutes a corner.
+`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. On this revision the LNA and each leaf end SIGNOFF PASS, and signoff/pending holds only the missed low-gain stretch S11, which gates nothing. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. `make check` prints the wall time and the CPU time (user plus system) of the sign-off after the last verdict, and `.ci/run` prints its own wall time. For this revision a clean clone with an empty HOME ran `.ci/run` in 537 s wall on 8 cores, and its sign-off of the LNA and the five leaves took 521 s wall and 45 CPU-minutes (2681 s user, 37 s system), so a 2-core machine, which was not tried, would need roughly 25 minutes. No bench takes more than about 2 minutes a corner.
 
 Runs recorded outside CI, in Crossings and mismatch and in the design review:
 
