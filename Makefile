@@ -6,6 +6,8 @@ XSCHEMRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/xschem/xschemrc
 MAGICRC := $(PDK_ROOT)/ihp-sg13g2/libs.tech/magic/ihp-sg13g2.magicrc
 NETLISTS := $(CELLS:%=build/xschem/%.spice)
 LAYOUTS := $(DRAWN:%=build/gds/%.gds)
+COILS := ls1 ld1 lg2 ls2 ld2
+COIL_LAYOUTS := $(COILS:%=build/gds/coils/lna_%.gds)
 PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
@@ -24,7 +26,7 @@ build/xschem/%.spice: xschem/%.sch xschem/%.sym
 
 # Magic exits 0 after an error in the script, so a missing GDS is the check.
 # The raw GDS then gets the resistor markers that Magic does not write.
-layout: $(LAYOUTS)
+layout: $(LAYOUTS) $(COIL_LAYOUTS)
 
 build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/res_markers.py
 	@mkdir -p build/gds/magic
@@ -33,6 +35,14 @@ build/gds/%.gds: layout/%.tcl layout/lib.tcl layout/res_markers.py
 	@test -s build/gds/magic/$*.gds || { tail -n 20 build/gds/magic/$*.log; echo "magic wrote no GDS for $*"; exit 1; }
 	$(KLAYOUT_PYTHON) layout/res_markers.py build/gds/magic/$*.gds $@
 
+# The coils stay lumped models in the sign-off, so their drawings are kept
+# apart from the sign-off cells. Each reads its geometry from lna_top.spice.
+$(COIL_LAYOUTS): build/gds/coils/lna_%.gds: layout/lna_coil.tcl layout/lib.tcl netlist/lna_top.spice
+	@mkdir -p build/gds/coils
+	@rm -f $@
+	COIL=$* MAGIC_GDS=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $< </dev/null >build/gds/coils/lna_$*.log 2>&1
+	@test -s $@ || { tail -n 20 build/gds/coils/lna_$*.log; echo "magic wrote no GDS for coil $*"; exit 1; }
+
 # Verilog-A model, loaded by the model bench
 model: build/lna.osdi
 
@@ -40,9 +50,12 @@ build/lna.osdi: models/lna.va
 	@mkdir -p build
 	openvaf $< -o $@
 
-layout-png: $(DRAWN:%=doc/layout_%.png)
+layout-png: $(DRAWN:%=doc/layout_%.png) doc/layout_lna_ld1.png
 
 doc/layout_%.png: build/gds/%.gds layout/render.py
+	$(KLAYOUT_PYTHON) layout/render.py $< $@
+
+doc/layout_lna_ld1.png: build/gds/coils/lna_ld1.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
 test: netlists
@@ -64,7 +77,7 @@ check: test signoff
 sp: netlists layout
 	signoff sim signoff/lna.toml sp --corner tt
 	signoff sim signoff/lna.toml noise --corner tt
-	@echo "Touchstone files: build/signoff/lna.sim.sp/spec/sp/tt/hg.s2p and lg.s2p"
+	@echo "Touchstone files: build/signoff/lna.sim.sp/spec/sp/tt/hg.s2p and lg.s2p (0.1 to 100 GHz), hg_fine.s2p and lg_fine.s2p (3.1 to 8.3 GHz)"
 
 # recorded outside CI: a DC-grounded antenna, a 22 nH shunt coil at RFIN
 grounded-antenna: netlists layout

@@ -1,4 +1,4 @@
-LNA S-parameters in both gain ranges, 0.1 to 100 GHz
+LNA S-parameters in both gain ranges, 0.1 to 100 GHz and in the band at 20 MHz steps
 
 .include netlist/lna_top.spice
 .param gain_level=1
@@ -28,15 +28,24 @@ cpout rfout 0 30f
 vport1 rfin 0 dc 0 ac 1 portnum 1 z0 50
 vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 
+* The fine sweeps reach 8.3 GHz because UWB channel 9 ends at 8.2368 GHz.
 .control
 sp lin 1000 0.1e9 100e9
 let Rbase = 50
 wrs2p hg.s2p
+
+sp lin 261 3.1e9 8.3e9
+let Rbase = 50
+wrs2p hg_fine.s2p
 
 alterparam gain_level=0
 reset
 sp lin 1000 0.1e9 100e9
 let Rbase = 50
 wrs2p lg.s2p
+
+sp lin 261 3.1e9 8.3e9
+let Rbase = 50
+wrs2p lg_fine.s2p
 .endc
 .end

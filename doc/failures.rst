@@ -136,7 +136,7 @@ The design review found the CG tank at 4.04 GHz and the series tank at 5.85 GHz 
 1. Both tanks near 5.0 GHz (Ld1 4.9 to 5.2 nH, Lg2 6.0 to 6.4 nH, the first coil model below). The tanks sat within 5 %, but S21 peaked at 27.7 dB at 3.1 GHz, the step at 6 GHz rose to 12.8 to 15.2 dB, and the noise figure at 8 GHz and ss_hot reached 5.1 dB. The cause is the CS gain at the split peaks. At the lower peak the CS gate voltage is sqrt(R1/4R2) times omega0/omega above its value at the centre, about 11 dB with R1/R2 near 20, and the upper peak had moved in to 7.0 GHz.
 2. Ls2 from 0.13 to 0.25 to 0.4 nH, which raises R2 (omega_T Ls2), and a larger Cc. The 3.1 GHz peak fell by about 2 dB only, and a larger Cc with the same Lg2 moved the series tank 15 % above the CG tank.
 3. The centre raised to 5.3 to 5.6 GHz (Ld1 4.2 to 4.6 nH, Lg2 5.0 to 5.5 nH). The 8 GHz edge recovered (noise figure 4.1 to 4.2 dB at ss_hot), but at ff_cold S11 reached -7.0 dB at 3.1 GHz and Rollett K fell to 1.02 at 3.2 GHz, where S21 was 29 dB and S12 -36 dB.
-4. The first coil model with a real DC resistance had a single skin branch, which left Q at 12.2 at 3.1 GHz and 8.7 at 8.0 GHz. That low-frequency Q, unlike the loss of a real spiral that rises about as the root of frequency, sharpened the lower peak. The coil model now has a two-section ladder (Q 8.6 at 3.1 GHz, 11.0 at 8.0 GHz), and with the centre near 5.3 GHz (Ld1 4.6 nH, Lg2 5.5 nH, Ls2 0.25 nH, Ls1 6.0 nH) and Rsh 1.2 um long the scratch run gave S21 of 16.9 to 23.4 dB, K of at least 2.2 at ff_cold, a step of 10.4 dB and a tank ratio of 0.98 at tt. That is the circuit as built.
+4. The first coil model with a real DC resistance had a single skin branch, which left Q at 12.2 at 3.1 GHz and 8.7 at 8.0 GHz. That low-frequency Q, unlike the loss of a real spiral that rises about as the root of frequency, sharpened the lower peak. The coil model now has a two-section ladder (Q 8.6 at 3.1 GHz, 11.0 at 8.0 GHz), and with the centre near 5.3 GHz (Ld1 4.6 nH, Lg2 5.5 nH, Ls2 0.25 nH, Ls1 6.0 nH) and Rsh 1.2 um long the scratch run gave S21 of 16.9 to 23.4 dB, K of at least 2.2 at ff_cold, a step of 10.4 dB and a tank ratio of 0.98 at tt. That was the circuit before the coils were drawn.
 
 Coil drop copied by the CG replica
 ----------------------------------
@@ -157,6 +157,31 @@ Floating node in the tank bench
 -------------------------------
 
 The first tank bench cut Cc from X and drove the cut plate with an AC current source only, so the plate had no DC path. The operating point fell back to a transient one, which failed with a time step too small. A 1 Gohm resistor now holds the plate at DC, which leaves the series tank's impedance (about 50 ohm at resonance) unchanged.
+
+Coil capacitance of the drawn spirals
+-------------------------------------
+
+The coil model used to put 10 fF per nH from the spiral to substrate, a figure that no drawing gave. The design review counted 24 to 50 fF per nH for the 8 um wide spirals that the model then described, by the kit's TopMetal2 coefficients with every edge counted. Each coil is now drawn (layout/lna_coil.tcl) and its capacitance comes from the drawn geometry. Magic shields an edge's fringe almost fully behind a neighbour 2 um away (two parallel TopMetal2 lines 2 um apart keep 3.6 % of the fringe on their facing edges), so a compact spiral of 5 to 6 turns, 3 to 3.5 um wide, extracts at 11 to 14 fF per nH, and the model's formula reads 7 to 13 % under Magic's figure on the five coils as built. Retuning on the drawn coils took three attempts, each a sign-off bench at one corner in a scratch copy of the project.
+
+1. The five coils drawn at the inductances of the old circuit (Ls1 5.98, Ld1 4.63, Lg2 5.47, Ls2 0.249 and Ld2 3.59 nH), without the ESD diodes. At tt the CG tank sat at 5.19 GHz and the series tank at 5.41 GHz (tank ratio 0.959, limit 0.95), with S21 of at least 16.63 dB, S11 of -11.38 and -10.94 dB and NF 3.32 dB.
+2. Ld1 down to 4.31 nH (outer side 118.5 um) with the ESD diodes in. The tanks moved to 5.39 and 5.41 GHz (ratio 0.995) at tt, and every locked row held at the four corners (S21 at least 13.94 dB at ss_hot, S11 at most -9.06 dB at ff_cold, NF at most 4.54 dB at ss_hot). But the bias block's own bench then gave M1 3.80 mA at tt against its 3.85 to 4.75 mA window. Ls1, 3 um wide, had 8.6 ohm at DC against 4.5 ohm before, and the CG bias copies no coil drop.
+3. Ls1 redrawn 8 um wide with 5 um spacing (5 turns, 224 um, 6.01 nH, 4.34 ohm). M1 is back at 4.32 mA at tt. The larger capacitance at S1 and the restored current cost about 1 dB of S11 (-9.88 and -9.07 dB at tt), so the high-gain S11 stretch row was missed too. The larger Ls2 of the next note brought it to -10.01 dB. The formula then counted the facing edges at 3.6 % for every spacing, which left this coil, at 5 um spacing, 18 % under Magic's 167 fF. With the share taken from two lines 5 um apart (15.7 %), Ls1 has 78 fF per end in place of 68 fF and reads 7 % under Magic, and S11 at tt is -9.97 dB in high gain and -8.97 dB in low gain. Both stretch S11 rows are missed at tt, and every locked row holds (S11 at most -8.09 dB, at ff_cold in low gain). This is the circuit as built.
+
+The extraction leaves out the loss of the substrate and the field between the turns, so ``make crossings`` also runs tt and ss_hot with every coil's capacitance 1.3 times its drawn figure.
+
+Flatness of the high-gain response
+----------------------------------
+
+The high-gain S21 peaks near 3.3 GHz, at the lower split peak, and dips near 5 GHz between the peaks. Three changes were tried at tt on the circuit above (S21 ripple from the 100 MHz points of the sp bench, 5.51 dB over the band as built).
+
+1. Ld2 at 2.90, 3.20, 4.21 and 4.81 nH in place of 3.59 nH. The band ripple was 5.62, 5.53, 6.72 and 7.69 dB, and the lower values of Ld2 cost 0.7 to 1.7 dB of gain.
+2. Both tanks moved up by 5 % (Ld1 3.97 nH, Lg2 5.05 nH, tanks at 5.63 and 5.66 GHz). The band ripple stayed at 5.52 dB. The ripple within UWB channels 1 and 9 fell from 2.12 and 2.43 dB to 1.53 and 0.95 dB, but channel 2 rose to 2.25 dB, the gain step at ss_hot fell to 8.75 dB against its 8 dB floor and S11 at ff_cold rose to -8.07 dB. Moving the tanks down by 5 % raised the band ripple to 7.34 dB.
+3. Ls2 from 0.249 to 0.352 nH (outer side 82 to 95 um), which raises R2 (omega_T Ls2) and brings the split peaks closer. The band ripple fell to 5.09 dB, the ripple within channels 1, 2, 5 and 9 to 1.63, 1.63, 0.38 and 2.21 dB, and S11 in high gain to -10.01 dB at tt. S21 at 8 GHz fell by about 0.5 dB (at least 16.44 dB at tt and 13.58 dB at ss_hot) and NF at ss_hot rose to 4.53 dB. Raising Lg2 to 5.60 nH to bring the series tank back to the CG tank (tank ratio 0.984 to 0.997 at tt) cost another 0.24 dB at 8 GHz and raised the ripple to 5.27 dB, so Lg2 stays at 5.47 nH and Ls2 is built at 0.352 nH.
+
+Corner parameters in the command benches
+----------------------------------------
+
+The tank, headroom and model benches write their own decks, which included the corner's header before the netlists. ngspice keeps the last .param of a name, so the defaults of models/coils.lib overrode a corner's coil_rdc_scale or coil_cap_scale. A tank run with coil_cap_scale = 1.3 gave exactly the nominal figures, and the headroom rows of the earlier coil-resistance crossings ran on the nominal coils. The header now comes last in each of these decks.
 
 Where the circuit differs from the architecture
 -----------------------------------------------

@@ -37,6 +37,13 @@ view.set_config("grid-visible", "false")
 view.set_config("text-visible", "true")
 view.load_layout(labelled, True)
 view.load_layer_props(layer_colours)
+
+# TopVia1 and TopMetal1 are near white in the kit's colours, which loses a coil's
+# underpass on the white page, so they get a darker tan here
+for layer in view.each_layer():
+    if layer.source_layer in (125, 126):
+        layer.frame_color = 0xa06a20
+        layer.fill_color = 0xa06a20
 view.max_hier()
 view.zoom_fit()
 view.save_image(png, width, height)

@@ -22,9 +22,11 @@ SETTLE_NS = 520
 DECK = """\
 LNA saturation margins after power-down release, high-gain range
 
-.include {header}
+* The corner's header comes last, so that its parameters override the
+* defaults in the netlists (ngspice keeps the last .param of a name).
 .include {netlist}
 .include {top}
+.include {header}
 
 vsup vbat 0 pwl(0 0 1n {{vdd}})
 lpkg vbat vpkg 1n

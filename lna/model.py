@@ -16,16 +16,24 @@ from .rf import MeasurementError
 REPOSITORY = Path(__file__).resolve().parent.parent
 CORE = REPOSITORY / "netlist" / "lna_core.spice"
 TOP = REPOSITORY / "netlist" / "lna_top.spice"
+COIL_LIBRARY = REPOSITORY / "models" / "coils.lib"
 OSDI = REPOSITORY / "build" / "lna.osdi"
 
 FREQUENCY = 6e9
 OMEGA = 2 * math.pi * FREQUENCY
 
-# coils, as in the lumped coil model
-COIL_Q = 10.0
-COIL_TC = 3.8e-3
-COIL_SUB_PER_END = 5e-15 / 1e-9
+# coil instances of the top netlist and the model's name for each
 COILS = {"xls1": "s1", "xld1": "d1", "xlg2": "g2", "xls2": "s2", "xld2": "d2"}
+
+# core nodes that the model carries, and the supplies it holds at AC ground
+MODEL_NODES = {"rfin", "s1", "x", "xc", "g2", "s2", "y", "outi", "rfout"}
+SUPPLIES = {"vdd", "vss"}
+
+# capacitors that the model carries, each one or more cap_cmim units in parallel
+CAPACITORS = ("cblock", "cc", "cout")
+
+# the kit's ESD cells
+PROTECTION = ("diodevdd_", "diodevss_")
 
 # the bench's routing capacitance at the RFIN pad
 PIN_CAPACITANCE = 30e-15
@@ -47,7 +55,7 @@ MODEL_STEP = 1e-12
 TRANSISTOR_STEP = 2e-12
 
 OP_NODES = {
-    "vdd": "vdd", "s1": "xdut.s1", "x": "xdut.x", "g2": "xdut.g2", "s2": "xdut.s2",
+    "vdd": "vdd", "rfin": "rfin", "s1": "xdut.s1", "x": "xdut.x", "g2": "xdut.g2", "s2": "xdut.s2",
     "y": "xdut.y", "outi": "xdut.xcore.outi", "vbcg": "xdut.xcore.vbcg",
     "vbcs": "xdut.xcore.vbcs", "vcasc": "xdut.xcore.vcasc", "vbsf": "xdut.xcore.vbsf",
 }
@@ -67,12 +75,14 @@ cpin rfin 0 30f
 cpout rfout 0 30f
 """
 
+# Each deck includes the corner's header last, so that its parameters
+# override the defaults of the netlists (ngspice keeps the last .param).
 TRANSISTOR_DECK = """\
 LNA transistors, operating point and S21 at 6 GHz in both ranges
 
-.include {header}
 .include {netlist}
 .include {top}
+.include {header}
 .param gain_level=1
 
 {bench}
@@ -89,9 +99,9 @@ save all
 TWO_TONE_DECK = """\
 LNA transistors, two-tone at 6 GHz, low-gain range
 
-.include {header}
 .include {netlist}
 .include {top}
+.include {header}
 .param gain_level=0
 
 {bench}
@@ -111,8 +121,8 @@ wrdata {output} v(rfout)
 BLOCK_DECK = """\
 LNA blocks at the operating point of each range
 
-.include {header}
 .include {netlist}
+.include {header}
 
 {blocks}
 
@@ -124,6 +134,21 @@ ac lin 1 {frequency} {frequency}
 ac lin 1 1e6 1e6
 {bias_prints}
 {sweeps}
+.endc
+.end
+"""
+
+PARTS_DECK = """\
+LNA parts at 6 GHz, each end excited in turn
+
+.include {library}
+.include {header}
+
+{copies}
+
+.control
+ac lin 1 {frequency} {frequency}
+{prints}
 .endc
 .end
 """
@@ -195,43 +220,138 @@ def si_value(text):
     return float(match.group(1)) * scale
 
 
-def coil_values(text, temperature):
-    """Inductance and series resistance of each coil at this temperature."""
-    coils = {}
+def logical_lines(text):
+    """Netlist lines with continuations joined and comment lines dropped."""
+    lines = []
     for line in text.splitlines():
-        words = line.split()
-        if words and words[0].lower() in COILS and "lna_coil" in line:
-            match = re.search(r"\bl=(\S+)", line)
-            if match is None:
-                raise MeasurementError(f"coil without an inductance: {line}")
-            inductance = si_value(match.group(1))
-            resistance = OMEGA * inductance / COIL_Q * (1 + COIL_TC * (temperature - 27))
-            coils[COILS[words[0].lower()]] = (inductance, resistance)
-    missing = sorted(set(COILS.values()) - set(coils))
+        stripped = line.strip()
+        if stripped.startswith("+") and lines:
+            lines[-1] += " " + stripped[1:]
+        elif stripped and not stripped.startswith("*"):
+            lines.append(stripped)
+    return lines
+
+
+def instance(line):
+    """Name, nodes, subcircuit and parameters of a subcircuit instance."""
+    words = re.sub(r"\s*=\s*", "=", line).split()
+    positional = [word for word in words if "=" not in word]
+    if len(positional) < 3 or words[:len(positional)] != positional:
+        raise MeasurementError(f"cannot read the instance: {line}")
+    parameters = {}
+    for word in words[len(positional):]:
+        key, value = word.split("=", 1)
+        if key.lower() in parameters:
+            raise MeasurementError(f"{key} given twice: {line}")
+        si_value(value)
+        parameters[key.lower()] = value
+    nodes = [node.lower() for node in positional[1:-1]]
+    return positional[0].lower(), nodes, positional[-1].lower(), parameters
+
+
+def parameter_text(parameters):
+    return " ".join(f"{key}={value}" for key, value in parameters.items())
+
+
+def coil_lines(text):
+    """Plus and minus nodes and the parameters of each coil of the top netlist."""
+    coils = {}
+    for line in logical_lines(text):
+        if line.split()[0].lower() not in COILS:
+            continue
+        name, nodes, subcircuit, parameters = instance(line)
+        if subcircuit != "lna_coil" or len(nodes) != 3:
+            raise MeasurementError(f"not a three-pin lna_coil: {line}")
+        if nodes[2] != "vss" or not set(nodes[:2]) <= MODEL_NODES | SUPPLIES:
+            raise MeasurementError(f"coil on a node the model does not carry: {line}")
+        if COILS[name] in coils:
+            raise MeasurementError(f"{name} is given twice in the top netlist")
+        coils[COILS[name]] = (nodes[0], nodes[1], parameters)
+    missing = sorted(name for name, key in COILS.items() if key not in coils)
     if missing:
         raise MeasurementError(f"coils not found in the top netlist: {', '.join(missing)}")
     return coils
 
 
+def part_values(directory, name, header, library, blocks):
+    """Run copies of parts with a library of their models, and read what they echo."""
+    deck = PARTS_DECK.format(header=header, library=library, copies="\n".join(blocks.lines),
+                             frequency=FREQUENCY, prints="\n".join(blocks.prints))
+    return echoed(run_ngspice(directory, name, deck), blocks.names)
+
+
+def coil_values(directory, header, text, library=COIL_LIBRARY):
+    """Series inductance and resistance of each coil at 6 GHz, and its substrate capacitance by node.
+
+    Every coil line of the top netlist is copied into a deck with the coil model,
+    so that nothing of the model is repeated here.
+    """
+    coils = coil_lines(text)
+    blocks = Blocks()
+    for key, (_, _, parameters) in coils.items():
+        for excited in ("plus", "minus"):
+            copy = f"coil_{key}_{excited}"
+            blocks.source(f"{copy}_plus", f"{copy}_plus", 0.0, excited == "plus")
+            blocks.source(f"{copy}_minus", f"{copy}_minus", 0.0, excited == "minus")
+            blocks.lines.append(f"x{copy} {copy}_plus {copy}_minus 0 lna_coil {parameter_text(parameters)}")
+        blocks.admittance(f"coil_{key}_pp", f"coil_{key}_plus_plus")
+        blocks.admittance(f"coil_{key}_mp", f"coil_{key}_plus_minus")
+        blocks.admittance(f"coil_{key}_mm", f"coil_{key}_minus_minus")
+    values = part_values(directory, "coils", header, library, blocks)
+
+    series = {}
+    substrate = {}
+    for key, (plus, minus, _) in coils.items():
+        transfer = admittance(values, f"coil_{key}_mp")
+        if transfer == 0:
+            raise MeasurementError(f"coil {key} passes no current")
+        impedance = -1 / transfer
+        inductance = impedance.imag / OMEGA
+        resistance = impedance.real
+        if inductance <= 0 or resistance <= 0:
+            raise MeasurementError(f"coil {key}: {inductance:.4g} H and {resistance:.4g} ohm at 6 GHz")
+        series[key] = (inductance, resistance)
+        for node, own in ((plus, "pp"), (minus, "mm")):
+            capacitance = (admittance(values, f"coil_{key}_{own}") + transfer).imag / OMEGA
+            substrate[node] = substrate.get(node, 0.0) + capacitance
+    return series, substrate
+
+
 def core_parts(text):
-    """Wire loads by node, and the sizes of the DC block and the two coupling capacitors."""
+    """Wire loads by node, the units of each coupling capacitor, and the pad protection."""
     wires = {}
     capacitors = {}
-    for line in text.splitlines():
+    protection = []
+    for line in logical_lines(text):
         words = line.split()
-        if not words:
-            continue
         name = words[0].lower()
-        if name.startswith("cw_") and len(words) >= 4:
-            wires[words[1].lower()] = si_value(words[3])
-        elif name in ("xcblock", "xcc", "xcout") and "cap_cmim" in line:
-            size = dict(re.findall(r"\b([wl])=(\S+)", line))
-            if set(size) != {"w", "l"}:
-                raise MeasurementError(f"capacitor without w and l: {line}")
-            capacitors[name[1:]] = (size["w"], size["l"])
-    if set(capacitors) != {"cblock", "cc", "cout"}:
-        raise MeasurementError("the capacitors xcblock, xcc and xcout are not in the core netlist")
-    return wires, capacitors
+        group = re.fullmatch(r"x(cblock|cc|cout)\d*", name)
+        if name.startswith("cw_"):
+            if len(words) != 4:
+                raise MeasurementError(f"cannot read the wire load: {line}")
+            wires[words[1].lower()] = wires.get(words[1].lower(), 0.0) + si_value(words[3])
+        elif group:
+            unit, nodes, subcircuit, parameters = instance(line)
+            if subcircuit != "cap_cmim" or len(nodes) != 2 or not {"w", "l"} <= set(parameters):
+                raise MeasurementError(f"not a cap_cmim with w and l: {line}")
+            capacitors.setdefault(group.group(1), []).append((unit, nodes, parameters))
+        elif any(word.lower().startswith(PROTECTION) for word in words[1:]):
+            unit, nodes, subcircuit, parameters = instance(line)
+            if subcircuit.startswith(PROTECTION):
+                if "rfin" not in nodes or not set(nodes) <= {"rfin"} | SUPPLIES:
+                    raise MeasurementError(f"ESD cell off the RFIN pad: {line}")
+                protection.append((unit, nodes, subcircuit, parameters))
+
+    missing = [name for name in CAPACITORS if name not in capacitors]
+    if missing:
+        raise MeasurementError(f"capacitors not found in the core netlist: {', '.join(missing)}")
+    for name, units in capacitors.items():
+        names = [unit for unit, _, _ in units]
+        if len(set(names)) != len(names):
+            raise MeasurementError(f"a unit of {name} is given twice in the core netlist")
+        if any(set(nodes) != set(units[0][1]) for _, nodes, _ in units):
+            raise MeasurementError(f"the units of {name} do not share their two nodes")
+    return wires, capacitors, protection
 
 
 # ngspice output
@@ -303,7 +423,7 @@ class Blocks:
                         f"wrdata {{directory}}/{key}.txt current"]
 
 
-def block_deck(op, wires, capacitors):
+def block_deck(op, capacitors, protection):
     blocks = Blocks()
     hg = {key: op[f"op_hg_{key}"] for key in OP_NODES}
     lg = {key: op[f"op_lg_{key}"] for key in OP_NODES}
@@ -359,17 +479,50 @@ def block_deck(op, wires, capacitors):
         blocks.lines.append(f"x{copy} {copy}_x {copy}_gain {copy}_v 0 lna_gsw")
         blocks.admittance(f"gsw_{label}", f"{copy}_x")
 
-    # coupling capacitors, each plate excited
-    for name, (width, length) in capacitors.items():
+    capacitor_copies(blocks, capacitors)
+    protection_copy(blocks, protection, hg["rfin"], hg["vdd"])
+    return blocks
+
+
+def capacitor_copies(blocks, capacitors):
+    """Each coupling capacitor with all its units in parallel, each plate excited."""
+    for name in CAPACITORS:
+        units = capacitors[name]
+        first = units[0][1]
         for plate in ("a", "b"):
             copy = f"{name}_{plate}"
             blocks.source(f"{copy}_a", f"{copy}_a", 0.0, plate == "a")
             blocks.source(f"{copy}_b", f"{copy}_b", 0.0, plate == "b")
-            blocks.lines.append(f"x{copy} {copy}_a {copy}_b cap_cmim w={width} l={length}")
+            for unit, nodes, parameters in units:
+                ends = f"{copy}_a {copy}_b" if nodes == first else f"{copy}_b {copy}_a"
+                blocks.lines.append(f"x{copy}_{unit} {ends} cap_cmim {parameter_text(parameters)}")
         blocks.admittance(f"{name}_aa", f"{name}_a_a")
         blocks.admittance(f"{name}_ba", f"{name}_a_b")
         blocks.admittance(f"{name}_bb", f"{name}_b_b")
-    return blocks
+
+
+def protection_copy(blocks, protection, pad_bias, supply):
+    """The ESD cells at the pad's bias, the supplies held."""
+    if not protection:
+        return
+    blocks.source("esd_pad", "esd_pad", pad_bias, True)
+    blocks.source("esd_vdd", "esd_vdd", supply, False)
+    pins = {"rfin": "esd_pad", "vdd": "esd_vdd", "vss": "0"}
+    for unit, nodes, subcircuit, parameters in protection:
+        blocks.lines.append(f"x{unit} {' '.join(pins[node] for node in nodes)} {subcircuit} "
+                            f"{parameter_text(parameters)}".rstrip())
+    blocks.admittance("esd", "esd_pad")
+
+
+def pi_network(values, name):
+    """Series capacitance and the capacitance of each plate to ground."""
+    series = -admittance(values, f"{name}_ba").imag / OMEGA
+    return (series, admittance(values, f"{name}_aa").imag / OMEGA - series,
+            admittance(values, f"{name}_bb").imag / OMEGA - series)
+
+
+def protection_capacitance(values, protection):
+    return admittance(values, "esd").imag / OMEGA if protection else 0.0
 
 
 def cubic_fit(path, centre, sign):
@@ -387,8 +540,12 @@ def admittance(values, key):
     return complex(values[f"{key}_re"], values[f"{key}_im"])
 
 
-def fit(values, directory, op, coils, wires):
-    """Model parameters of each range from the block admittances and sweeps."""
+def fit(values, directory, op, coils, loads, protection):
+    """Model parameters of each range from the block admittances and sweeps.
+
+    loads holds the capacitance to ground at each core node that no block
+    simulation carries: wiring and the substrate capacitance of the coil ends.
+    """
     hg = {key: op[f"op_hg_{key}"] for key in OP_NODES}
     lg = {key: op[f"op_lg_{key}"] for key in OP_NODES}
     common = {}
@@ -454,31 +611,31 @@ def fit(values, directory, op, coils, wires):
     # coupling capacitors as pi networks
     plates = {}
     ports = {}
-    for name in ("cblock", "cc", "cout"):
-        series = -admittance(values, f"{name}_ba").imag / OMEGA
-        plates[name] = (admittance(values, f"{name}_aa").imag / OMEGA - series,
-                        admittance(values, f"{name}_bb").imag / OMEGA - series)
+    for name in CAPACITORS:
+        series, plate_a, plate_b = pi_network(values, name)
+        plates[name] = (plate_a, plate_b)
         if name == "cblock":
             ports["c_block"] = series
         else:
             common["c_cc" if name == "cc" else "c_out"] = series
-    ports["c_pad"] = PIN_CAPACITANCE + plates["cblock"][0] + wires.get("rfin", 0.0)
+    c_esd = protection_capacitance(values, protection)
+    ports["c_pad"] = PIN_CAPACITANCE + c_esd + plates["cblock"][0] + loads.get("rfin", 0.0)
+    report["c_esd_ff"] = 1e15 * c_esd
 
     # node capacitance: stage, coil ends and wiring
-    sub = {key: COIL_SUB_PER_END * inductance for key, (inductance, _) in coils.items()}
-    common["c_rfin"] = c_source + plates["cblock"][1] + sub["s1"] + wires.get("s1", 0.0)
-    common["c_xc"] = plates["cc"][1] + sub["g2"] + wires.get("xc", 0.0)
-    common["c_g2"] = sub["g2"] + wires.get("g2", 0.0)
-    common["c_outi"] = c_out_sf + plates["cout"][0] + wires.get("outi", 0.0)
-    common["c_rfout"] = plates["cout"][1] + wires.get("rfout", 0.0)
+    common["c_rfin"] = c_source + plates["cblock"][1] + loads.get("s1", 0.0)
+    common["c_xc"] = plates["cc"][1] + loads.get("xc", 0.0)
+    common["c_g2"] = loads.get("g2", 0.0)
+    common["c_outi"] = c_out_sf + plates["cout"][0] + loads.get("outi", 0.0)
+    common["c_rfout"] = plates["cout"][1] + loads.get("rfout", 0.0)
 
     parameters = {}
     for label in ("hg", "lg"):
         switch = admittance(values, f"gsw_{label}")
         cs = dict(ranges[label])
-        c_s2 = cs.pop("c_s2_block") + sub["s2"]
-        c_y = cs.pop("c_y_block") + c_gate_sf + sub["d2"] + wires.get("y", 0.0)
-        c_x = c_drain + plates["cc"][0] + sub["d1"] + wires.get("x", 0.0)
+        c_s2 = cs.pop("c_s2_block") + loads.get("s2", 0.0)
+        c_y = cs.pop("c_y_block") + c_gate_sf + loads.get("y", 0.0)
+        c_x = c_drain + plates["cc"][0] + loads.get("x", 0.0)
         parameters[label] = {**common, **cs, "c_s2": c_s2, "c_y": c_y, "c_x": c_x,
                              "g_sh": max(switch.real, 0.0), "c_sh": switch.imag / OMEGA}
         report[f"rsh_{label}_ohm"] = 1 / switch.real if switch.real > 0 else float("inf")
@@ -550,20 +707,23 @@ def transistor_two_tone(directory, header, netlist):
 
 # Entry
 
-def measure(directory, header, netlist, temperature):
+def measure(directory, header, netlist):
     if not OSDI.is_file():
         raise MeasurementError(f"{OSDI} is missing, run make model")
+    wires, capacitors, protection = core_parts(CORE.read_text())
+    coils, substrate = coil_values(directory, header, TOP.read_text())
+    loads = dict(wires)
+    for node, capacitance in substrate.items():
+        loads[node] = loads.get(node, 0.0) + capacitance
     op = transistor_reference(directory, header, netlist)
-    wires, capacitors = core_parts(CORE.read_text())
-    coils = coil_values(TOP.read_text(), temperature)
 
-    blocks = block_deck(op, wires, capacitors)
+    blocks = block_deck(op, capacitors, protection)
     deck = BLOCK_DECK.format(header=header, netlist=netlist, blocks="\n".join(blocks.lines),
                              frequency=FREQUENCY, ac_prints="\n".join(blocks.prints),
                              bias_prints="\n".join(blocks.bias_prints),
                              sweeps="\n".join(blocks.sweeps).format(directory=directory.resolve()))
     values = echoed(run_ngspice(directory, "blocks", deck), blocks.names)
-    parameters, port_parts, report = fit(values, directory, op, coils, wires)
+    parameters, port_parts, report = fit(values, directory, op, coils, loads, protection)
     for label in ("hg", "lg"):
         (directory / f"model_{label}.txt").write_text(
             "\n".join(f"{key} = {value:.6g}" for key, value in sorted(parameters[label].items())) + "\n")
@@ -595,8 +755,7 @@ def main(argv=None):
         if arguments.transistor_two_tone:
             return transistor_two_tone(environment["directory"], environment["header"],
                                        environment["netlist"])
-        return measure(environment["directory"], environment["header"], environment["netlist"],
-                       environment["temperature"])
+        return measure(environment["directory"], environment["header"], environment["netlist"])
 
     return cli.command("lna.model", work)
 

@@ -1,25 +1,37 @@
-"""Noise figure of the high-gain range from an ngspice .noise run (noise.txt)."""
+"""Noise figures of both gain ranges, with and without a bond wire, from ngspice .noise runs."""
 
 import sys
 
 from . import cli
 from .readers import read_noise
-from .rf import BAND_HIGH_HZ, BAND_LOW_HZ, STEP_FREQUENCY_HZ, noise_figure_db, value_at, worst
+from .rf import BAND_HIGH_HZ, BAND_LOW_HZ, BOND_WIRES, STEP_FREQUENCY_HZ, noise_figure_db, value_at, worst
+
+
+def band_noise_figure(path):
+    freq, inoise = read_noise(path)
+    return freq, noise_figure_db(inoise)
 
 
 def measure(directory):
-    freq, inoise = read_noise(directory / "noise.txt")
-    nf = noise_figure_db(inoise)
-
+    freq, nf = band_noise_figure(directory / "noise.txt")
     nf_max, _ = worst(freq, nf, "max")
     nf_min, _ = worst(freq, nf, "min")
-    return [
+    lines = [
         cli.figure("nf_hg_max_db", nf_max),
         cli.figure("nf_hg_min_db", nf_min),
         cli.figure("nf_3g1_db", value_at(freq, nf, BAND_LOW_HZ)),
         cli.figure("nf_6g_db", value_at(freq, nf, STEP_FREQUENCY_HZ)),
         cli.figure("nf_8g_db", value_at(freq, nf, BAND_HIGH_HZ)),
     ]
+
+    # Low-gain range, then both ranges behind each bond wire and pad
+    runs = [("nf_lg_max_db", "noise_lg.txt")]
+    for bond in BOND_WIRES:
+        runs += [(f"nf_{label}_{bond}_max_db", f"noise_{label}_{bond}.txt") for label in ("hg", "lg")]
+    for name, file_name in runs:
+        freq, nf = band_noise_figure(directory / file_name)
+        lines.append(cli.figure(name, worst(freq, nf, "max")[0]))
+    return lines
 
 
 def main(argv=None):

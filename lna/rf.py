@@ -18,6 +18,21 @@ STABILITY_TOP_HZ = 100e9
 # Simulated grids are written as floats, so grid points are matched within this window
 FREQUENCY_TOLERANCE_HZ = 1e3
 
+# UWB channels in the band, by centre frequency
+CHANNEL_WIDTH_HZ = 499.2e6
+CHANNEL_CENTRES_HZ = {1: 3.4944e9, 2: 3.9936e9, 5: 6.4896e9, 9: 7.9872e9}
+
+# Coarsest grid that the ripple is taken from, 25 points to a channel
+RIPPLE_STEP_HZ = 20e6
+
+# Bond wire cases, each with a pad on the chip side
+BOND_WIRES = {"bond0p5": 0.5e-9, "bond1": 1e-9}
+PAD_CAPACITANCE = 50e-15
+PORT_IMPEDANCE = 50.0
+
+# Board shunt capacitor on the port side of 1 nH, which turns the match back
+BOARD_CAPACITANCE = 0.35e-12
+
 # Noise reference
 SOURCE_RESISTANCE = 50.0
 REFERENCE_TEMPERATURE = 290.0
@@ -138,6 +153,55 @@ def worst(freq, values, pick, low=BAND_LOW_HZ, high=BAND_HIGH_HZ, tolerance=FREQ
         raise MeasurementError("values in the band contain NaN")
     index = int(np.argmin(band_values) if pick == "min" else np.argmax(band_values))
     return float(band_values[index]), float(band_freq[index])
+
+
+def channel_edges(number):
+    """Lower and upper edge of a UWB channel in Hz."""
+    try:
+        centre = CHANNEL_CENTRES_HZ[number]
+    except KeyError:
+        raise MeasurementError(f"no UWB channel {number} in the band") from None
+    return centre - CHANNEL_WIDTH_HZ / 2, centre + CHANNEL_WIDTH_HZ / 2
+
+
+def ripple(freq, values, low=BAND_LOW_HZ, high=BAND_HIGH_HZ, step=RIPPLE_STEP_HZ,
+           tolerance=FREQUENCY_TOLERANCE_HZ):
+    """Largest less smallest value from low to high, on a grid no coarser than step."""
+    band_freq, band_values = band_slice(freq, values, low, high, tolerance)
+    if np.any(np.isnan(band_values)):
+        raise MeasurementError("values in the band contain NaN")
+    largest_step = float(np.max(np.diff(band_freq), initial=0.0))
+    if largest_step > step + tolerance:
+        raise MeasurementError(
+            f"grid steps up to {largest_step / 1e6:g} MHz in {low / 1e9:g} to {high / 1e9:g} GHz, "
+            f"the ripple needs {step / 1e6:g} MHz or less")
+    return float(np.max(band_values) - np.min(band_values))
+
+
+def behind_bond_wire(freq, s11, inductance, capacitance=PAD_CAPACITANCE, board=0.0, z0=PORT_IMPEDANCE):
+    """S11 seen through a series inductance, with a shunt capacitance on the
+    device side and an optional board capacitance on the port side.
+
+    s11 is the device's own input reflection with its output terminated, as a
+    two-port file gives it.
+    """
+    omega = 2.0 * np.pi * np.asarray(freq, dtype=float)
+    s11 = np.asarray(s11, dtype=complex)
+
+    # ABCD of board capacitor, inductor and pad in turn, then its S-parameters
+    a = 1.0 - omega ** 2 * inductance * capacitance
+    b = 1j * omega * inductance
+    c = 1j * omega * board * a + 1j * omega * capacitance
+    d = 1.0 - omega ** 2 * inductance * board
+    denominator = a + b / z0 + c * z0 + d
+    t11 = (a + b / z0 - c * z0 - d) / denominator
+    t22 = (-a + b / z0 - c * z0 + d) / denominator
+    t21 = 2.0 / denominator
+
+    loop = 1.0 - t22 * s11
+    if np.any(loop == 0):
+        raise MeasurementError("the device's reflection cancels the bond wire's, S11 is undefined")
+    return t11 + t21 * t21 * s11 / loop
 
 
 def _crossing(f1, v1, f2, v2, threshold):

@@ -1,4 +1,4 @@
-"""S-parameter figures of the high-gain (hg.s2p) and low-gain (lg.s2p) ranges."""
+"""S-parameter figures of both gain ranges, with and without a bond wire."""
 
 import sys
 
@@ -6,9 +6,10 @@ import numpy as np
 
 from . import cli
 from .readers import read_s2p
-from .rf import (BAND_HIGH_HZ, BAND_LOW_HZ, GAIN_THRESHOLD_DB, STABILITY_HIGH_HZ,
-                 STABILITY_LOW_HZ, STABILITY_TOP_HZ, STEP_FREQUENCY_HZ, band_edges, db20, delta,
-                 mu_factor, rollett_k, value_at, window, worst)
+from .rf import (BAND_HIGH_HZ, BAND_LOW_HZ, BOARD_CAPACITANCE, BOND_WIRES, CHANNEL_CENTRES_HZ,
+                 GAIN_THRESHOLD_DB, STABILITY_HIGH_HZ, STABILITY_LOW_HZ, STABILITY_TOP_HZ,
+                 STEP_FREQUENCY_HZ, band_edges, behind_bond_wire, channel_edges, db20, delta,
+                 mu_factor, ripple, rollett_k, value_at, window, worst)
 
 
 def measure(directory):
@@ -68,6 +69,32 @@ def measure(directory):
         cli.figure("s11_lg_max_db", s11_low_max),
         *stability,
     ]
+
+    fine = {label: read_s2p(directory / f"{label}_fine.s2p") for label in ("hg", "lg")}
+
+    # High-gain ripple over the band and each channel
+    freq_fine, s_fine = fine["hg"]
+    s21_fine = db20(s_fine[:, 1, 0])
+    lines.append(cli.figure("ripple_hg_band_db", ripple(freq_fine, s21_fine)))
+    for number in CHANNEL_CENTRES_HZ:
+        low, high = channel_edges(number)
+        lines.append(cli.figure(f"ripple_hg_ch{number}_db", ripple(freq_fine, s21_fine, low, high)))
+
+    # The bond wire and pad are lossless and linear, so the match behind them is
+    # cascaded here from the fine sweeps. Simulating them costs an operating point
+    # and a sweep for every case in every run.
+    for bond, inductance in BOND_WIRES.items():
+        for label in ("hg", "lg"):
+            freq_fine, s_fine = fine[label]
+            s11 = db20(behind_bond_wire(freq_fine, s_fine[:, 0, 0], inductance))
+            lines.append(cli.figure(f"s11_{label}_{bond}_max_db", worst(freq_fine, s11, "max")[0]))
+
+    # 1 nH with the board's shunt capacitor in front
+    for label in ("hg", "lg"):
+        freq_fine, s_fine = fine[label]
+        s11 = db20(behind_bond_wire(freq_fine, s_fine[:, 0, 0], BOND_WIRES["bond1"], board=BOARD_CAPACITANCE))
+        lines.append(cli.figure(f"s11_{label}_bond1_board_max_db", worst(freq_fine, s11, "max")[0]))
+
     if edges is None:
         lines.append(f"note: high-gain S21 never reaches {GAIN_THRESHOLD_DB:g} dB in "
                      f"{BAND_LOW_HZ / 1e9:g} to {BAND_HIGH_HZ / 1e9:g} GHz, no band edges")

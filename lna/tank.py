@@ -25,9 +25,11 @@ PEAK_HIGH_HZ = 11e9
 DECK = """\
 LNA interstage with Cc cut from X, high-gain range
 
-.include {header}
+* The corner's header comes last, so that its parameters override the
+* defaults in the netlists (ngspice keeps the last .param of a name).
 .include {netlist}
 .include {top}
+.include {header}
 
 * supply through the package
 vsup vbat 0 {{vdd}}

@@ -19,10 +19,15 @@ xsf Y OUTI VBSF VDD VSS lna_sf
 xgsw X GAIN VDD VSS lna_gsw
 xbias IREF GAIN PD VBCG VBCS VBSF VDD VSS lna_bias
 
+* pad protection, the kit's 2 kV pair on the pad side of the DC block
+xesd_vdd VDD RFIN VSS diodevdd_2kv
+xesd_vss VDD RFIN VSS diodevss_2kv
+
 * DC block at the antenna port
 * 10 pF keeps a DC-grounded antenna off the CG bias and costs under 0.1 dB
-* of S11 at 3.1 GHz.
-xcblock RFIN S1 cap_cmim w=81.6u l=81.6u
+* of S11 at 3.1 GHz. Two units, since the kit's generator draws 8 pF at most.
+xcblock1 RFIN S1 cap_cmim w=57.7u l=57.7u
+xcblock2 RFIN S1 cap_cmim w=57.7u l=57.7u
 
 * interstage and output coupling
 xcc X XC cap_cmim w=25u l=25u
@@ -35,8 +40,10 @@ xcbyp_casc VCASC VSS cap_cmim w=36.5u l=36.5u
 
 * supply decoupling
 * The package feeds VDD through 1 nH, so the core carries its own charge.
-xcdec1 VDD VSS cap_cmim w=80u l=80u
-xcdec2 VDD VSS cap_cmim w=80u l=80u
+xcdec1 VDD VSS cap_cmim w=56.6u l=56.6u
+xcdec2 VDD VSS cap_cmim w=56.6u l=56.6u
+xcdec3 VDD VSS cap_cmim w=56.6u l=56.6u
+xcdec4 VDD VSS cap_cmim w=56.6u l=56.6u
 
 * wire loads between the leaves
 * Each drawn leaf carries its own wiring in its extraction. These are the

@@ -4,7 +4,8 @@ import numpy as np
 import pytest
 
 from lna.readers import read_s2p
-from lna.rf import MeasurementError, band_edges, db20, delta, mu_factor, rollett_k, value_at, window, worst
+from lna.rf import (MeasurementError, band_edges, behind_bond_wire, channel_edges, db20, delta, mu_factor,
+                    ripple, rollett_k, value_at, window, worst)
 
 GHZ = 1e9
 
@@ -234,6 +235,27 @@ EXPECTED = {
     # 2 + 1.1 * (10 - 8) / (12 - 8) and 8 + (13 - 10) / (13 - 9)
     "band_low_ghz": 2.55,
     "band_high_ghz": 8.75,
+
+    # The fine high-gain S21 rises from 12 dB at 3 GHz by 1 dB/GHz, and by 2 dB/GHz
+    # above 7.5 GHz. Single points add -6, -4, -2, +3 and +8 dB at 3.05, 3.2, 4.0,
+    # 6.5 and 8.1 GHz. The band spans 8.2 dB at 3.2 GHz to 18.5 dB at 6.5 GHz.
+    "ripple_hg_band_db": 10.3,
+    "ripple_hg_ch1_db": 0.4992,
+    "ripple_hg_ch2_db": 2.2432,
+    "ripple_hg_ch5_db": 3.26,
+    "ripple_hg_ch9_db": 8.7248,
+
+    # A matched device (high gain) and a 100 ohm one (low gain) behind the bond
+    # wire and 50 fF pad, Z = j w L + Zd / (1 + j w C Zd). The worst is at 8 GHz
+    # but for the 100 ohm device behind 0.5 nH, at 3.1 GHz.
+    "s11_hg_bond0p5_max_db": -14.5295,
+    "s11_lg_bond0p5_max_db": -9.6526,
+    "s11_hg_bond1_max_db": -7.8283,
+    "s11_lg_bond1_max_db": -9.0840,
+
+    # The same behind 1 nH with 0.35 pF across the port, both worst at 8 GHz
+    "s11_hg_bond1_board_max_db": -8.9296,
+    "s11_lg_bond1_board_max_db": -5.3686,
 }
 
 
@@ -256,7 +278,7 @@ def test_sp_command_folder_defaults(cases, run_module):
 
 
 def test_sp_command_without_band(cases, run_ngspice, run_module, figures, tmp_path):
-    run_ngspice((cases / "attenuator_sp.cir").read_text(), tmp_path)
+    run_ngspice((cases / "attenuator_sp_fine.cir").read_text(), tmp_path)
     result = run_module("lna.sp", tmp_path)
     assert result.returncode == 0, result.stderr
 
@@ -270,18 +292,72 @@ def test_sp_command_without_band(cases, run_ngspice, run_module, figures, tmp_pa
     assert "band_low_ghz" not in printed and "band_high_ghz" not in printed
     assert len(notes) == 1 and "never reaches 10 dB" in notes[0]
 
+    # A flat and matched attenuator, so the ripple vanishes and the bond wires
+    # give the matched device's figures of the test above
+    for name in ("band", "ch1", "ch2", "ch5", "ch9"):
+        assert printed[f"ripple_hg_{name}_db"] == pytest.approx(0.0, abs=1e-4)
+    for label in ("hg", "lg"):
+        assert printed[f"s11_{label}_bond0p5_max_db"] == pytest.approx(-14.5295, abs=1e-4)
+        assert printed[f"s11_{label}_bond1_max_db"] == pytest.approx(-7.8283, abs=1e-4)
+        assert printed[f"s11_{label}_bond1_board_max_db"] == pytest.approx(-8.9296, abs=1e-4)
 
+
+SP_FILES = ["hg.s2p", "lg.s2p", "hg_fine.s2p", "lg_fine.s2p"]
+
+
+@pytest.mark.parametrize("name", SP_FILES)
 @pytest.mark.parametrize("broken", ["garbled", "missing"])
-def test_sp_command_fails_on_bad_input(cases, run_module, tmp_path, broken):
-    shutil.copy(cases / "two_port_gain" / "lg.s2p", tmp_path / "lg.s2p")
+def test_sp_command_fails_on_bad_input(cases, run_module, tmp_path, name, broken):
+    for other in SP_FILES:
+        shutil.copy(cases / "two_port_gain" / other, tmp_path / other)
+    (tmp_path / name).unlink()
     if broken == "garbled":
-        shutil.copy(cases / "garbled.s2p", tmp_path / "hg.s2p")
+        shutil.copy(cases / "garbled.s2p", tmp_path / name)
 
     result = run_module("lna.sp", tmp_path)
     assert result.returncode != 0
     assert result.stdout == ""
     assert len(result.stderr.strip().splitlines()) == 1
-    assert "hg.s2p" in result.stderr
+    assert name in result.stderr
+
+
+def test_sp_command_reads_each_range_fine_sweep(cases, run_module, figures, tmp_path):
+    for name in SP_FILES:
+        shutil.copy(cases / "two_port_gain" / name, tmp_path / name)
+    shutil.copy(cases / "two_port_gain" / "hg_fine.s2p", tmp_path / "lg_fine.s2p")
+    shutil.copy(cases / "two_port_gain" / "lg_fine.s2p", tmp_path / "hg_fine.s2p")
+
+    result = run_module("lna.sp", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed, _ = figures(result.stdout)
+    for bond in ("bond0p5", "bond1"):
+        assert printed[f"s11_hg_{bond}_max_db"] == pytest.approx(EXPECTED[f"s11_lg_{bond}_max_db"], abs=1e-4)
+        assert printed[f"s11_lg_{bond}_max_db"] == pytest.approx(EXPECTED[f"s11_hg_{bond}_max_db"], abs=1e-4)
+
+    # The low-gain test file has a flat S21
+    assert printed["ripple_hg_band_db"] == pytest.approx(0.0, abs=1e-4)
+
+
+@pytest.mark.parametrize("keep, message", [
+    (lambda ghz: round(ghz * 100) % 10 == 0, "ripple needs"),
+    (lambda ghz: ghz <= 8.2, "do not cover"),
+])
+def test_sp_command_needs_fine_sweep_over_channels(cases, run_module, tmp_path, keep, message):
+    for name in SP_FILES:
+        shutil.copy(cases / "two_port_gain" / name, tmp_path / name)
+
+    # Thin the fine sweep to 100 MHz steps, or end it inside channel 9
+    lines = (cases / "two_port_gain" / "hg_fine.s2p").read_text().splitlines()
+    header = [line for line in lines if not line.startswith(" ")]
+    rows = [line for line in lines if line.startswith(" ")]
+    kept = [line for line in rows if keep(float(line.split()[0]) / GHZ)]
+    assert 0 < len(kept) < len(rows)
+    (tmp_path / "hg_fine.s2p").write_text("\n".join(header + kept) + "\n")
+
+    result = run_module("lna.sp", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert message in result.stderr
 
 
 # Edwards-Sinsky mu
@@ -312,9 +388,11 @@ def write_dip(path, dip_ghz, s11):
 
 
 @pytest.mark.parametrize("high, low", [((47.0, 1.1), (3.1, 0.8)), ((3.1, 0.8), (47.0, 1.1))])
-def test_sp_command_finds_each_range_lowest_mu(run_module, figures, tmp_path, high, low):
+def test_sp_command_finds_each_range_lowest_mu(cases, run_module, figures, tmp_path, high, low):
     write_dip(tmp_path / "hg.s2p", *high)
     write_dip(tmp_path / "lg.s2p", *low)
+    for name in ("hg_fine.s2p", "lg_fine.s2p"):
+        shutil.copy(cases / "two_port_gain" / name, tmp_path / name)
     result = run_module("lna.sp", tmp_path)
     assert result.returncode == 0, result.stderr
     printed, _ = figures(result.stdout)
@@ -335,3 +413,76 @@ def test_window_needs_its_ends():
     assert window(freq, freq, 30e9, 100e9)[0] == pytest.approx(freq)
     with pytest.raises(MeasurementError):
         window(freq, freq, 20e9, 100e9)
+
+
+# Channel ripple
+
+FINE = np.round(np.arange(300, 831) * 0.01, 2) * GHZ
+
+
+def test_channel_edges():
+    assert channel_edges(1) == pytest.approx((3.2448 * GHZ, 3.7440 * GHZ))
+    assert channel_edges(9) == pytest.approx((7.7376 * GHZ, 8.2368 * GHZ))
+    with pytest.raises(MeasurementError):
+        channel_edges(3)
+
+
+@pytest.mark.parametrize("slope", [1.0, -1.0])
+def test_ripple_of_a_slope(slope):
+    # 1 dB/GHz, rising or falling, over 499.2 MHz and over 3.1 to 8.0 GHz
+    gain = 15.0 + slope * (FINE / GHZ - 6.0)
+    assert ripple(FINE, gain, *channel_edges(5)) == pytest.approx(0.4992, abs=1e-9)
+    assert ripple(FINE, gain) == pytest.approx(4.9, abs=1e-9)
+
+
+def test_ripple_refuses_a_coarse_grid():
+    coarse = FINE[::10]
+    with pytest.raises(MeasurementError, match="ripple needs"):
+        ripple(coarse, np.zeros(coarse.size), *channel_edges(1))
+
+
+def test_ripple_refuses_nan():
+    gain = np.zeros(FINE.size)
+    gain[100] = np.nan
+    with pytest.raises(MeasurementError, match="NaN"):
+        ripple(FINE, gain)
+
+
+# Bond wire and pad
+
+def test_bond_wire_before_matched_device():
+    # w L = 100 ohm: Z = 50 + 100j, |S11|^2 = 100^2 / (100^2 + 100^2)
+    freq = 100.0 / (2 * np.pi * 1e-9)
+    assert db20(behind_bond_wire(freq, 0.0, 1e-9, capacitance=0.0)) == pytest.approx(-3.0103, abs=1e-4)
+
+
+def test_pad_before_matched_device():
+    # w C 50 = 2: Z = 50 / (1 + 2j), |S11|^2 = 2^2 / (2^2 + 2^2)
+    freq = 2.0 / (2 * np.pi * 50e-15 * 50)
+    assert db20(behind_bond_wire(freq, 0.0, 0.0)) == pytest.approx(-3.0103, abs=1e-4)
+
+
+def test_board_capacitor_before_matched_device():
+    # w C 50 = 2 across the port: S11 = -j2 / (2 + j2), |S11|^2 = 4 / 8
+    freq = 2.0 / (2 * np.pi * 1e-12 * 50)
+    assert db20(behind_bond_wire(freq, 0.0, 0.0, capacitance=0.0, board=1e-12)) == pytest.approx(-3.0103, abs=1e-4)
+
+
+def test_board_capacitor_sits_on_the_port_side():
+    # At 5 GHz, w L = 50 ohm and w C = 10 mS on the port side turn 50 + 50j ohm
+    # into 100 ohm, S11 = 1/3. On the device side the same parts give 40 + 30j
+    # ohm, S11 = (-1 + 3j) / (9 + 3j), of the same size but another phase.
+    omega = 2 * np.pi * 5 * GHZ
+    s11 = behind_bond_wire(np.array([5 * GHZ]), np.array([0.0]), 50 / omega, 0.0, board=0.01 / omega)
+    assert s11[0] == pytest.approx(1 / 3, abs=1e-12)
+    swapped = behind_bond_wire(np.array([5 * GHZ]), np.array([0.0]), 50 / omega, 0.01 / omega)
+    assert swapped[0] == pytest.approx((-1 + 3j) / (9 + 3j), abs=1e-12)
+
+
+def test_bond_wire_and_pad_match_100_ohm():
+    # At 5 GHz, w L = 50 ohm and w C = 10 mS turn 100 ohm into 50 ohm:
+    # 100 / (1 + j) + 50j = 50. The pad on the port side would give -6.585 dB.
+    omega = 2 * np.pi * 5 * GHZ
+    s11 = behind_bond_wire(np.array([5 * GHZ]), np.array([1 / 3]), 50 / omega, 0.01 / omega)
+    assert np.abs(s11) == pytest.approx(0.0, abs=1e-12)
+

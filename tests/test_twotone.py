@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -113,19 +114,133 @@ def test_cubic_fit_of_a_sweep(tmp_path):
         model.cubic_fit(sweep, centre, 1.0)
 
 
-def test_netlist_reading():
-    top = "xls1 RFIN VSS VSS lna_coil l=5.6n\nxld1 VDD X VSS lna_coil l=7.4n\n"
-    with pytest.raises(MeasurementError):
-        model.coil_values(top, 27.0)
-    top += ("xlg2 XC G2 VSS lna_coil l=4.7n\nxls2 S2 VSS VSS lna_coil l=0.13n\n"
-            "xld2 VDD Y VSS lna_coil l=3.6n\n")
-    coils = model.coil_values(top, 85.0)
-    inductance, resistance = coils["s1"]
-    assert inductance == pytest.approx(5.6e-9)
-    assert resistance == pytest.approx(2 * math.pi * 6e9 * 5.6e-9 / 10 * (1 + 3.8e-3 * 58))
+# Netlist reading
+
+CASES = Path(__file__).resolve().parent / "cases"
+TOP = (CASES / "model_top.spice").read_text()
+CORE = (CASES / "model_core.spice").read_text()
+
+
+def test_si_value():
     assert model.si_value("36.5u") == pytest.approx(36.5e-6)
+    assert model.si_value("2meg") == pytest.approx(2e6)
     with pytest.raises(MeasurementError):
         model.si_value("12 ohm")
+
+
+def test_coil_lines():
+    coils = model.coil_lines(TOP)
+    assert coils["s1"] == ("s1", "vss", {"scale": "1"})
+    assert coils["g2"] == ("xc", "g2", {"scale": "3"})
+    assert coils["s2"] == ("s2", "vss", {"scale": "0.5"})
+    assert sorted(coils) == ["d1", "d2", "g2", "s1", "s2"]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xls2 S2 VSS VSS lna_coil scale = 0.5\n", ""),
+    ("scale=2", "scale=2x"),
+    ("scale=4", "scale=4 scale=5"),
+    ("xls1 S1 VSS VSS lna_coil", "xls1 S1 VSS VSS lna_spiral"),
+    ("xls1 S1 VSS VSS", "xls1 S1 VSS"),
+    ("xld1 VDD X VSS", "xld1 VDD X2 VSS"),
+    ("* CS load\n", "xls1 S1 VSS VSS lna_coil scale=1\n"),
+])
+def test_bad_coil_lines_fail(old, new):
+    assert old in TOP
+    with pytest.raises(MeasurementError):
+        model.coil_lines(TOP.replace(old, new))
+
+
+def test_coil_values(tmp_path):
+    series, substrate = model.coil_values(tmp_path, CASES / "model_header_85c.spice", TOP,
+                                          CASES / "model_coils.lib")
+    hot = 1 + 4e-3 * (85 - 27)
+    for key, scale in (("s1", 1), ("d1", 2), ("g2", 3), ("s2", 0.5), ("d2", 4)):
+        assert 1e9 * series[key][0] == pytest.approx(3 * scale, rel=1e-4)
+        assert series[key][1] == pytest.approx(2 * hot * scale, rel=1e-4)
+
+    # plus ends at 20 fF, minus ends at 30 fF, summed by node
+    expected = {"s1": 20, "vss": 45, "vdd": 120, "x": 60, "xc": 60, "g2": 90, "s2": 10, "y": 120}
+    assert substrate.keys() == expected.keys()
+    for node, capacitance in expected.items():
+        assert 1e15 * substrate[node] == pytest.approx(capacitance, rel=1e-4), node
+
+
+def test_coil_model_of_the_project(tmp_path):
+    top = (TOP.replace("scale=1", "turns=6 width=3u outer=128u")
+           .replace("scale=2", "turns=5.5 width=3.5u outer=123u")
+           .replace("scale=3", "turns=6 width=3u outer=122u")
+           .replace("scale = 0.5", "turns=2 width=12u space=5u outer=82u")
+           .replace("scale=4", "turns=5.5 width=3.5u outer=108u"))
+    series, substrate = model.coil_values(tmp_path, CASES / "model_header_27c.spice", top)
+
+    # Q = 10 at 6 GHz and 27 C, the same capacitance at both ends
+    for inductance, resistance in series.values():
+        assert 0.1e-9 < inductance < 20e-9
+        assert resistance == pytest.approx(model.OMEGA * inductance / 10, rel=1e-4)
+    assert 1e15 * substrate["xc"] == pytest.approx(1e15 * substrate["g2"], rel=1e-4)
+    assert 1e-15 < substrate["g2"] < 100e-15
+
+
+def test_coil_simulation_failure_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        model.coil_values(tmp_path, CASES / "model_header_27c.spice", TOP, tmp_path / "absent.lib")
+    with pytest.raises(MeasurementError):
+        model.coil_values(tmp_path, CASES / "model_header_27c.spice", TOP.replace("scale=3", "scale=0"),
+                          CASES / "model_coils.lib")
+
+
+def test_core_parts():
+    wires, capacitors, protection = model.core_parts(CORE)
+    assert {node: 1e15 * value for node, value in wires.items()} == pytest.approx(
+        {"rfin": 25, "x": 25, "rfout": 15})
+    assert capacitors["cblock"] == [
+        ("xcblock1", ["rfin", "s1"], {"w": "50u", "l": "40u"}),
+        ("xcblock2", ["s1", "rfin"], {"w": "20u", "l": "20u"}),
+    ]
+    assert capacitors["cout"] == [("xcout", ["outi", "rfout"], {"w": "36.5u", "l": "36.5u"})]
+    assert sorted(capacitors) == ["cblock", "cc", "cout"]
+    assert [(unit, subcircuit) for unit, _, subcircuit, _ in protection] == [
+        ("xesd_vdd", "diodevdd_2kv"), ("xesd_vss", "diodevss_2kv")]
+
+
+@pytest.mark.parametrize("old, new", [
+    ("xcout OUTI RFOUT cap_cmim\n+ w=36.5u l=36.5u\n", ""),
+    ("xcc X XC cap_cmim w=25u l=25u", "xcc X XC cap_cmim w=25u"),
+    ("w=50u", "w=5o0u"),
+    ("xcblock2 S1 RFIN", "xcblock2 S1 VSS"),
+    ("xcblock2", "xcblock1"),
+    ("xcc X XC cap_cmim", "xcc X XC cap_rfcmim"),
+    ("xesd_vss VDD RFIN VSS", "xesd_vss VDD S1 VSS"),
+    ("cw_x X VSS 25f", "cw_x X VSS 25 f"),
+    ("cw_x X VSS 25f", "cw_x X VSS"),
+])
+def test_bad_core_parts_fail(old, new):
+    assert old in CORE
+    with pytest.raises(MeasurementError):
+        model.core_parts(CORE.replace(old, new))
+
+
+def test_capacitor_units_and_protection(tmp_path):
+    _, capacitors, protection = model.core_parts(CORE)
+    blocks = model.Blocks()
+    model.capacitor_copies(blocks, capacitors)
+    model.protection_copy(blocks, protection, 0.0, 1.2)
+    values = model.part_values(tmp_path, "parts", CASES / "model_header_27c.spice",
+                               CASES / "model_parts.lib", blocks)
+
+    # 2000 and 400 um2 at 1.5 fF/um2, the second unit turned round
+    series, plate_rfin, plate_s1 = (1e15 * value for value in model.pi_network(values, "cblock"))
+    assert series == pytest.approx(3600, rel=1e-3)
+    assert plate_rfin == pytest.approx(300 + 12, rel=1e-3)
+    assert plate_s1 == pytest.approx(60 + 60, rel=1e-3)
+
+    series, plate_outi, plate_rfout = (1e15 * value for value in model.pi_network(values, "cout"))
+    assert series == pytest.approx(1.5 * 36.5 ** 2, rel=1e-3)
+    assert plate_outi == pytest.approx(5 * plate_rfout, rel=1e-3)
+
+    assert 1e15 * model.protection_capacitance(values, protection) == pytest.approx(60, rel=1e-3)
+    assert model.protection_capacitance(values, []) == 0.0
 
 
 def test_missing_echo_fails():

@@ -18,19 +18,19 @@ xbias iref gain pd vbcg vbcs vbsf vdd_bias 0 lna_bias
 
 * CG stage M1 between its coils Ld1 and Ls1
 vcg vdd_rf cg_supply 0
-xld1 cg_supply cg_drain 0 lna_coil l=4.6n turns=3.5
+xld1 cg_supply cg_drain 0 lna_coil turns=5.5 width=3.5u outer=118.5u
 xm1a cg_drain vbcg rfin 0 sg13_lv_nmos w=52u l=0.13u ng=26 rfmode=1
 xm1b cg_drain vbcg rfin 0 sg13_lv_nmos w=52u l=0.13u ng=26 rfmode=1
-xls1 rfin 0 0 lna_coil l=6.0n turns=3.5
+xls1 rfin 0 0 lna_coil turns=5 width=8u space=5u outer=224u
 xcbcg vbcg 0 cap_cmim w=57.7e-6 l=57.7e-6
 
 * CS stage M2 under its cascode, gate through its bias resistor
 vcs vdd_rf cs_supply 0
-xld2 cs_supply cs_drain 0 lna_coil l=3.6n turns=3
+xld2 cs_supply cs_drain 0 lna_coil turns=5.5 width=3.5u outer=108u
 xm2c cs_drain vdd cs_mid 0 sg13_lv_nmos w=102u l=0.13u ng=51 rfmode=1
 xrbcs vbcs cs_gate 0 rppd w=0.5e-6 l=74.7e-6
 xm2 cs_mid cs_gate cs_source 0 sg13_lv_nmos w=68u l=0.13u ng=34 rfmode=1
-xls2 cs_source 0 0 lna_coil l=0.25n turns=1
+xls2 cs_source 0 0 lna_coil turns=2 width=12u space=5u outer=95u
 
 * follower sink M4, drain held at the output level
 vsf sf_drain 0 0.36

@@ -1,0 +1,2 @@
+* typical corner
+.temp 27

@@ -1,0 +1,2 @@
+* hot corner
+.temp 85
