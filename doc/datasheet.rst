@@ -14,7 +14,7 @@ The LNA is the first stage of a UWB ranging receiver for a wearable health patch
                    VSS                                                         VSS
     IREF, GAIN, PD ── lna_bias ── VBCG, VBCS (stepped by GAIN), VBSF
 
-The five coils (Ls1 6.0 nH, Ld1 4.6 nH, Lg2 5.5 nH, Ls2 0.25 nH, Ld2 3.6 nH) are lumped models of square TopMetal2 spirals, with a drawn coil's DC resistance and a Q of 10 at 6 GHz and 27 C (section Coils). They sit outside the drawn core and must be supplied with it. The CG load tank (Ld1 with everything at X) and the series tank into the CS gate (Cc, Lg2 and the CS input) both resonate near 5.3 GHz, and the CG stage's response splits into two conjugate-match peaks near 3.4 and 7.6 GHz (section Interstage).
+The five coils (Ls1 6.0 nH, Ld1 4.3 nH, Lg2 5.5 nH, Ls2 0.35 nH, Ld2 3.6 nH) are square TopMetal2 spirals. Each is drawn, and its lumped model takes its inductance, DC resistance and substrate capacitance from the drawing, with a Q of 10 at 6 GHz and 27 C (section Coils). They sit outside the drawn core and must be supplied with it. The CG load tank (Ld1 with everything at X) and the series tank into the CS gate (Cc, Lg2 and the CS input) both resonate near 5.4 GHz, and the CG stage's response splits into two conjugate-match peaks near 3.5 and 7.7 GHz (section Interstage).
 
 Ports
 -----
@@ -29,7 +29,7 @@ Ports
    * - RFIN
      - input
      - DC-blocked
-     - 50 ohm antenna port behind a 10 pF DC block inside the core. The antenna may be DC-grounded (a shorted monopole, a balun or an ESD shunt coil).
+     - 50 ohm antenna port, with the kit's 2 kV ESD diodes to VDD and VSS on the pad and a 10 pF DC block behind them, both inside the core. The antenna may be DC-grounded (a shorted monopole, a balun or an ESD shunt coil).
    * - RFOUT
      - output
      - AC-coupled
@@ -53,7 +53,7 @@ Ports
    * - PD
      - input
      - CMOS, static
-     - 1 powers the IP down. A pull of about 1 uA holds an open pin at 1.
+     - 1 powers the IP down. A pull of about 1 uA holds an open pin at 1. PD ties IREF to VSS, so the system must turn the 100 uA reference off with it.
 
 Operating conditions
 --------------------
@@ -70,18 +70,18 @@ Operating conditions
    * - Reference current
      - 100 uA into IREF
    * - Source and load
-     - 50 ohm, the source DC-coupled or DC-grounded
+     - 50 ohm at RFIN and RFOUT, the source DC-coupled or DC-grounded. The match is made for a port at RFIN with no bond wire (section Bond wire).
    * - Wake-up after PD is released
-     - CG current within 5 % after 126 ns and CS current after 255 ns at tt, at most 313 ns (ss_cold)
+     - CG current within 5 % after 126 ns and CS current after 256 ns at tt, at most 314 ns (ss_cold)
    * - Supply current in power-down
-     - 6.2 to 8.2 uA
+     - 6.2 to 8.2 uA with the reference off. PD ties IREF to VSS, so the system must turn the 100 uA reference off with PD. A reference left on keeps its 100 uA flowing into IREF.
 
 The figures are judged at four corners: tt (1.2 V, 27 C, typical passives), ss_hot (1.08 V, 85 C, worst-case passives), ss_cold (1.08 V, -20 C, worst-case passives) and ff_cold (1.32 V, -20 C, best-case passives).
 
 Performance
 -----------
 
-Unless a row says otherwise, every figure below is taken from the extracted layout of the five drawn leaves, with the core's capacitors, the wire loads between the leaves and the five coils reattached by the top netlist. They come from the run ``signoff run signoff/lna.toml`` on this revision, which writes them to build/signoff/lna/spec/values.csv. The mismatch spread is that of the ten fixed-seed samples at tt in the same run. The 100 samples of ``make mismatch`` are recorded in Crossings and mismatch.
+Unless a row says otherwise, every figure below is taken from the extracted layout of the five drawn leaves, with the core's capacitors and ESD diodes, the wire loads between the leaves and the five drawn coils reattached by the top netlist. They come from the run ``signoff run signoff/lna.toml`` on this revision, which writes them to build/signoff/lna/spec/values.csv. The mismatch spread is that of the ten fixed-seed samples at tt in the same run. The 100 samples of ``make mismatch`` are recorded in Crossings and mismatch.
 
 .. list-table::
    :header-rows: 1
@@ -94,68 +94,68 @@ Unless a row says otherwise, every figure below is taken from the extracted layo
      - Source
    * - S21 minimum, 3.1 to 8.0 GHz, high gain (dB)
      - at least 10
-     - 16.9
-     - 14.2, ss_hot
-     - 16.62 to 17.44 (10 samples)
+     - 16.4
+     - 13.6, ss_hot
+     - 16.24 to 16.97 (10 samples)
      - extracted
    * - S11 maximum over the band, high gain (dB)
      - at most -7
-     - -10.3
-     - -9.0, ff_cold
-     - -10.73 to -9.74 (10 samples)
+     - -9.97
+     - -8.80, ff_cold
+     - -10.34 to -9.49 (10 samples)
      - extracted
    * - S11 maximum over the band, low gain (dB)
      - at most -7
-     - -9.9
-     - -8.7, ff_cold
-     - -10.38 to -9.42 (10 samples)
+     - -8.97
+     - -8.09, ff_cold
+     - -9.22 to -8.66 (10 samples)
      - extracted
    * - Gain step at 6 GHz (dB)
      - 8 to 12
-     - 10.38
-     - 9.57, ss_cold
-     - 10.08 to 10.70 (10 samples)
+     - 10.39
+     - 9.61, ss_hot
+     - 10.10 to 10.70 (10 samples)
      - extracted
    * - Noise figure maximum, 3.1 to 8.0 GHz, high gain (dB)
      - at most 5.0
-     - 3.18
-     - 4.26, ss_hot
+     - 3.44
+     - 4.57, ss_hot
      - not run
      - extracted
    * - Rollett K minimum, 0.1 to 30 GHz, high / low gain
      - above 1
-     - 3.8 / 67
-     - 2.2 / 48, ff_cold
-     - 3.40 to 4.00 / 60.7 to 69.7 (10 samples)
+     - 6.3 / 74
+     - 3.9 / 53, ff_cold
+     - 5.69 to 6.52 / 67.6 to 77.5 (10 samples)
      - extracted
    * - \|delta\| maximum, 0.1 to 30 GHz, high / low gain
      - below 1
      - 0.980 / 0.980
-     - 0.985 / 0.985, ff_cold
+     - 0.986 / 0.986, ff_cold
      - 0.980 (10 samples)
      - extracted
    * - Supply power, high gain (mW)
      - at most 17 at tt
-     - 14.3
+     - 14.4
      - 17.2 at ff_cold and 1.32 V, outside the limit's condition
      - not run
      - extracted
    * - IIP3 at 6 GHz, low gain (dBm)
      - at least -5 at tt
-     - -3.5
-     - -5.6, ss_cold, outside the limit's condition
+     - -3.1
+     - -5.2, ss_cold, outside the limit's condition
      - not run
      - model
    * - Model against transistors, S21 at 6 GHz, worse range (dB)
      - at most 1
-     - 0.57
-     - 0.78, ff_cold
+     - 0.42
+     - 0.60, ff_cold
      - not run
      - model and extracted
    * - Transient gain at 6 GHz after PD release, high gain (dB)
      - at least 10
-     - 17.7
-     - 15.5, ss_hot
+     - 17.3
+     - 15.1, ss_hot
      - not run
      - extracted
    * - IREF pin voltage (V)
@@ -172,26 +172,26 @@ Unless a row says otherwise, every figure below is taken from the extracted layo
      - extracted
    * - Tank ratio, CG over series, interstage cut at Cc
      - 0.95 to 1.05
-     - 0.978
-     - 0.964, ss_hot
+     - 0.984
+     - 0.971, ss_hot
      - not run
      - extracted
    * - Kick decay at RFIN, first to last ns of 10 ns (dB)
      - at least 20
-     - 121
-     - 118, ff_cold
+     - 118
+     - 116, ff_cold
      - not run
      - extracted
    * - Rollett K minimum, 30 to 100 GHz, high / low gain
      - above 1
-     - 5.5e6 / 1.1e7
-     - 4.7e6 / 1.0e7, ff_cold
+     - 2.3e5 / 3.0e5
+     - 1.8e5 / 2.4e5, ff_cold
      - not run
      - extracted
    * - \|delta\| maximum, 30 to 100 GHz, high / low gain
      - below 1
-     - 0.825 / 0.820
-     - 0.830, ff_cold / 0.824, ss_cold
+     - 0.906 / 0.905
+     - 0.908 / 0.907, ss_cold
      - not run
      - extracted
    * - mu minimum, 0.1 to 100 GHz, CG gate wiring 0.1 nH, high / low gain
@@ -202,18 +202,18 @@ Unless a row says otherwise, every figure below is taken from the extracted layo
      - extracted
    * - Noise figure at tt, stretch (dB)
      - at most 4.0
-     - 3.18
+     - 3.44
      -
      - not run
      - extracted
    * - S11 at tt, stretch, high / low gain (dB)
      - at most -10
-     - -10.3 / -9.9 (low gain missed)
+     - -9.97 / -8.97 (both missed)
      -
      - not run
      - extracted
 
-The IREF, headroom, transient-gain, tank, kick, 30 to 100 GHz and gate-wiring mu rows are the project's own, added to the specification's. The mu rows repeat the sp bench with the CG gate wiring at the kick bench's margin (0.1 nH). Their minimum sits at 0.1 GHz, where both ports reflect nearly all of the signal. The IIP3 limit holds at tt, where the specification states it. At the other corners the model reads -3.4 dBm (ss_hot), -5.6 dBm (ss_cold) and -3.8 dBm (ff_cold), so a receiver that needs -5 dBm when cold must allow for it. Between 30 and 100 GHz the gain is far below 0 dB, so K is large, and the Edwards-Sinsky mu stays at 1.042 to 1.049 over the corners in both ranges. The \|delta\| of 0.98 in the specification's window sits at 0.1 GHz, where the DC block with Ls1 and the output coupling reflect nearly all of the signal at both ports.
+The IREF, headroom, transient-gain, tank, kick, 30 to 100 GHz and gate-wiring mu rows are the project's own, added to the specification's. The mu rows repeat the sp bench with the CG gate wiring at the kick bench's margin (0.1 nH). Their minimum sits at 0.1 GHz, where both ports reflect nearly all of the signal. The IIP3 limit holds at tt, where the specification states it. At the other corners the model reads -3.1 dBm (ss_hot), -5.2 dBm (ss_cold) and -3.3 dBm (ff_cold), so a receiver that needs -5 dBm when cold must allow for it. Between 30 and 100 GHz the gain is far below 0 dB, so K is large, and the Edwards-Sinsky mu stays at 1.042 to 1.049 over the corners in both ranges. The \|delta\| of 0.98 in the specification's window sits at 0.1 GHz, where the DC block with Ls1 and the output coupling reflect nearly all of the signal at both ports.
 
 Other figures of the same run:
 
@@ -226,62 +226,77 @@ Other figures of the same run:
      - ss_cold
      - ff_cold
    * - S21 at 6 GHz, high / low gain (dB)
-     - 17.7 / 7.3
-     - 15.5 / 5.9
-     - 18.0 / 8.4
-     - 18.9 / 8.5
+     - 17.3 / 6.9
+     - 15.1 / 5.5
+     - 17.7 / 8.1
+     - 18.6 / 8.1
    * - Low-gain S21 at 3.1 / 8.0 GHz (dB)
-     - -0.4 / -2.0
-     - -1.4 / -2.9
-     - -0.1 / -1.2
-     - 0.5 / -1.3
+     - -0.7 / -2.2
+     - -1.8 / -3.1
+     - -0.3 / -1.4
+     - 0.3 / -1.5
    * - Gain step at 3.1 / 8.0 GHz (dB)
-     - 22.8 / 19.2
-     - 20.7 / 17.1
-     - 22.0 / 18.8
-     - 24.2 / 20.7
+     - 20.0 / 18.6
+     - 18.3 / 16.7
+     - 19.3 / 18.3
+     - 21.0 / 20.0
    * - S21 maximum over the band, high gain (dB)
-     - 23.4
-     - 20.3
-     - 23.5
-     - 25.9
+     - 21.5
+     - 18.7
+     - 21.9
+     - 23.7
+   * - High-gain ripple over the band (dB)
+     - 5.15
+     - 5.16
+     - 5.11
+     - 5.71
+   * - High-gain ripple within UWB channels 1 / 2 / 5 / 9 (dB)
+     - 1.94 / 2.07 / 0.47 / 2.70
+     - 1.44 / 1.86 / 0.33 / 2.75
+     - 2.19 / 2.22 / 0.56 / 3.17
+     - 2.59 / 2.31 / 0.59 / 2.60
    * - Band where high-gain S21 is 10 dB or more (GHz)
-     - 2.51 to 8.92
-     - 2.62 to 8.57
-     - 2.56 to 8.87
-     - 2.46 to 9.16
+     - 2.60 to 8.88
+     - 2.73 to 8.52
+     - 2.64 to 8.84
+     - 2.53 to 9.13
    * - Noise figure at 3.1 / 6.0 / 8.0 GHz, high gain (dB)
-     - 2.87 / 2.87 / 3.18
-     - 3.64 / 3.84 / 4.26
-     - 2.44 / 2.46 / 2.68
-     - 2.28 / 2.18 / 2.38
+     - 3.07 / 3.01 / 3.44
+     - 3.92 / 4.01 / 4.57
+     - 2.60 / 2.58 / 2.91
+     - 2.43 / 2.29 / 2.60
+   * - Noise figure maximum, low gain (dB)
+     - 11.9
+     - 12.9
+     - 10.5
+     - 10.8
    * - CG current, in Ls1 (mA)
      - 4.30
      - 3.93
-     - 3.91
-     - 4.69
+     - 3.92
+     - 4.70
    * - CS current, in Ls2 (mA)
-     - 3.78
-     - 3.36
-     - 3.20
-     - 4.22
+     - 3.79
+     - 3.37
+     - 3.21
+     - 4.23
    * - Follower and bias current (mA)
-     - 3.88
-     - 3.59
-     - 3.47
-     - 4.13
+     - 3.87
+     - 3.58
+     - 3.46
+     - 4.12
    * - Total supply current, high gain (mA)
      - 12.0
      - 10.9
      - 10.6
-     - 13.0
+     - 13.1
    * - M1 source DC level, behind the DC block (mV)
      - 19
      - 21
      - 14
      - 17
 
-The low-gain range is narrow-band. Its S21 peaks near 5.5 GHz, and the step row at 6 GHz holds, but the step grows to about 20 dB at both band edges. The shunt at X pulls the CG tank's resistance under the CS input resistance, so the two conjugate-match peaks merge.
+The ripple is the largest less the smallest high-gain S21 over the band or a 499.2 MHz UWB channel (centres 3.4944, 3.9936, 6.4896 and 7.9872 GHz), from the sp bench's 20 MHz sweep. The low-gain range is narrow-band. Its S21 peaks near 5.5 GHz, and the step row at 6 GHz holds, but the step grows to 17 to 21 dB at the band edges. The shunt at X pulls the CG tank's resistance under the CS input resistance, so the two conjugate-match peaks merge.
 
 Interstage
 ----------
@@ -297,75 +312,158 @@ The tank bench (``python3 -m lna.tank``) cuts Cc from X in a copy of the core ne
      - ss_cold
      - ff_cold
    * - CG tank, series tank (GHz)
-     - 5.26, 5.38
-     - 5.18, 5.38
-     - 5.27, 5.35
-     - 5.35, 5.39
+     - 5.38, 5.46
+     - 5.30, 5.46
+     - 5.38, 5.41
+     - 5.46, 5.48
    * - R1, R2 (ohm)
-     - 701, 48
-     - 626, 49
-     - 780, 42
-     - 800, 46
+     - 690, 57
+     - 609, 57
+     - 770, 50
+     - 792, 57
    * - Q1, Q2
-     - 4.5, 4.0
-     - 4.0, 3.9
-     - 5.1, 4.6
-     - 5.2, 4.2
+     - 4.6, 3.3
+     - 4.1, 3.3
+     - 5.3, 3.8
+     - 5.4, 3.4
    * - Split peaks, Section III (GHz)
-     - 3.49, 8.11
-     - 3.45, 8.08
-     - 3.49, 8.08
-     - 3.53, 8.16
+     - 3.59, 8.17
+     - 3.56, 8.12
+     - 3.58, 8.13
+     - 3.63, 8.23
    * - Split peaks, simulated (GHz)
-     - 3.42, 7.62
-     - 3.38, 7.60
-     - 3.42, 7.62
-     - 3.46, 7.68
+     - 3.54, 7.68
+     - 3.50, 7.64
+     - 3.52, 7.68
+     - 3.56, 7.74
    * - Fraction of available power at the peaks
-     - 0.93, 0.89
-     - 0.90, 0.90
-     - 0.94, 0.91
-     - 0.96, 0.87
+     - 0.98, 0.84
+     - 0.95, 0.87
+     - 0.98, 0.86
+     - 0.99, 0.82
    * - Transfer at the centre (dB)
-     - -6.4
-     - -6.0
-     - -7.3
-     - -7.0
+     - -5.6
+     - -5.2
+     - -6.5
+     - -6.1
 
-The lower peak agrees with Section III within 2 % and the upper one sits 6 % under it. Q1 exceeds Q2, while the conjugate match of Section III needs them equal, and the coils' inductance falls by about 6 % from 3 to 8 GHz. The CS stage's gain is highest at the lower peak, where the CS gate voltage is about sqrt(R1/4R2) omega0/omega above its value at the centre, so the high-gain S21 peaks near 3.2 GHz (22.4 dB at 3.1 GHz at tt) and runs 16.9 to 19.2 dB from 4 to 8 GHz.
+The lower peak agrees with Section III within 2 % and the upper one sits 6 % under it. Q1 exceeds Q2, while the conjugate match of Section III needs them equal, and the coils' inductance falls by about 6 % from 3 to 8 GHz. The CS stage's gain is highest at the lower peak, where the CS gate voltage is about sqrt(R1/4R2) omega0/omega above its value at the centre, so the high-gain S21 peaks near 3.4 GHz (21.6 dB at tt) and runs 16.4 to 18.3 dB from 4 to 8 GHz.
 
 Coils
 -----
 
-Each coil is a square TopMetal2 spiral, 8 um wide with 2 um spacing, 3.5 turns unless the top netlist says otherwise (Ls2 one turn, Ld2 three). Its trace length comes from the modified Wheeler formula for its inductance and turns, and its DC resistance from the 0.011 ohm per square of TopMetal2. A two-section skin ladder (corners 3 and 12 GHz) sizes the loss above DC so that the coil has its inductance and Q = 10 at 6 GHz and 27 C. The substrate capacitance is 10 fF per nH, split between the ends. models/coils.lib holds the model, and tests/test_coils.py runs it in ngspice.
+Each coil is a square spiral on TopMetal2, with a TopMetal1 underpass that takes the inner end out across the turns. layout/lna_coil.tcl draws it from its own line in netlist/lna_top.spice (turns, trace width, spacing and outer side), ``make layout`` builds the five cells into build/gds/coils/, and ``make layout-png`` draws Ld1 (layout_lna_ld1.png). The lumped model in models/coils.lib takes everything from the same four numbers. The inductance comes from the modified Wheeler formula for a square spiral (Mohan, del Mar Hershenson, Boyd and Lee, "Simple Accurate Expressions for Planar Spiral Inductances", section II-A), and the DC resistance from the drawn trace at 0.011 ohm per square. The capacitance to substrate uses Magic's TopMetal2 and TopMetal1 coefficients, with the outer and inner outlines counted as edge and the facing edges between turns at the share of fringe that Magic keeps there (3.6 % at 2 um, 15.7 % at 5 um, from two parallel lines). Half of it sits at each end. A two-section skin ladder (corners 3 and 12 GHz) brings the loss to Q = 10 at 6 GHz and 27 C.
+
+tests/test_coils.py draws each coil, extracts it with Magic and holds the model's capacitance within 20 % of the extraction. The model reads 7 to 14 % under it. Magic's DRC, run once on each drawn coil, reports no error. Every coil's DC resistance is 19 to 40 % of its 6 GHz loss, so Q = 10 leaves room for the crowding between the turns and the substrate loss.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure, 5.6 nH of 3.5 turns
-     - Value
-   * - Outer size, trace length
-     - 253 um, 3.08 mm
-   * - DC resistance at 27 / 85 C (ohm)
-     - 4.23 / 5.16
-   * - Q at 3.1 / 6.0 / 8.0 GHz, 27 C
-     - 8.6 / 10.0 / 11.0
-   * - 6 GHz loss at 85 C and -20 C, against 27 C
-     - +19 %, -20 %
+   * - Coil
+     - Turns, width, spacing (um)
+     - Drawn size (um)
+     - Trace (um)
+     - L (nH)
+     - DC resistance at 27 C (ohm)
+     - Capacitance per end, model (fF)
+     - Capacitance, Magic, whole coil (fF)
+   * - Ls1
+     - 5, 8, 5
+     - 224 x 234
+     - 3160
+     - 6.01
+     - 4.35
+     - 77.8
+     - 166.7
+   * - Ld1
+     - 5.5, 3.5, 2
+     - 118.5 x 138.5
+     - 1935
+     - 4.31
+     - 6.08
+     - 25.8
+     - 58.5
+   * - Lg2
+     - 6, 3, 2
+     - 122 x 132
+     - 2206
+     - 5.47
+     - 8.09
+     - 26.2
+     - 60.6
+   * - Ls2
+     - 2, 12, 5
+     - 95 x 105
+     - 470
+     - 0.352
+     - 0.43
+     - 21.1
+     - 46.1
+   * - Ld2
+     - 5.5, 3.5, 2
+     - 108 x 128
+     - 1704
+     - 3.59
+     - 5.36
+     - 22.9
+     - 52.3
 
-The board or package must supply coils of these inductances, with a DC resistance near the model's. Every locked row holds with every coil's DC resistance halved and doubled at tt and ss_hot (Crossings and mismatch, section Coil resistance). The CG bias copies no coil drop, so M1's current moves with that resistance.
+The drawn size includes the 10 um leads. Ls1 and Ls2 are wider than the rest and spaced 5 um, as TopMetal2 wider than 5 um must be. Ls1 carries M1's current, and the CG bias copies no coil drop, so Ls1 is drawn wide to keep M1 at 4.3 mA. A 4.6 nH coil of the model has Q of 7.8 at 3.1 GHz and 11.3 at 8.0 GHz, and its 6 GHz loss rises by 19.5 % at 85 C and falls by 19.2 % at -20 C (tests/test_coils.py).
+
+The board or package must supply these coils, or coils of the same inductance, DC resistance and capacitance. The extraction leaves out the substrate's loss and the field between the turns, so ``make crossings`` also runs tt and ss_hot with every coil's capacitance 1.3 times its drawn figure, and with every DC resistance halved and doubled (Crossings and mismatch).
 
 Input and gate
 --------------
 
-A 10 pF cap_cmim DC block sits inside the core between RFIN and M1's source, and Ls1 hangs on the source side, so the port takes a DC-grounded antenna. With a 22 nH shunt coil from RFIN to ground (``make grounded-antenna``, tt) S11 is -9.88 dB in high gain and -10.10 dB in low gain, and the supply power stays at 14.34 mW.
+The kit's 2 kV ESD diodes (diodevdd_2kv to VDD and diodevss_2kv to VSS) sit on RFIN, on the pad side of the DC block, and every row above is simulated with them. Together they add about 55 fF at RFIN (53 to 58 fF over the corners, model bench). The 10 pF DC block is two 5 pF cap_cmim units, since the kit's generator draws 8 pF at most, and sits inside the core between RFIN and M1's source. Ls1 hangs on the source side, so the port takes a DC-grounded antenna. With a 22 nH shunt coil from RFIN to ground (``make grounded-antenna``, tt) S11 is -10.20 dB in high gain and -9.18 dB in low gain, and the supply power stays at 14.35 mW.
 
-The 5 pF gate bypass sits inside lna_cg beside M1, its bottom plate on M1's guard ring, and a 4 ohm rsil resistor between M1's gate bus and the bypass damps the gate. Extraction carries no inductance, so the core netlist joins the gate bus to the resistor through 0.035 nH, the drawn 35 um from the farthest gate finger to the bypass at about 1 nH per mm. The kick bench puts 1 nH and 50 ohm in front of RFIN, doubles the gate wiring with a floor of 0.1 nH, kicks RFIN with 40 fC in 20 ps and compares the first and the last nanosecond of 10 ns. With 0.3 nH of gate wiring (``make kick-wiring``) the kick decays by 122.4 dB at tt and 125.4 dB at ss_cold. The resistor costs about 0.2 dB of noise figure (scratch noise runs of the design failure notes).
+The 5 pF gate bypass sits inside lna_cg beside M1, its bottom plate on M1's guard ring, and a 4 ohm rsil resistor between M1's gate bus and the bypass damps the gate. Extraction carries no inductance, so the core netlist joins the gate bus to the resistor through 0.035 nH, the drawn 35 um from the farthest gate finger to the bypass at about 1 nH per mm. The kick bench puts 1 nH and 50 ohm in front of RFIN, doubles the gate wiring with a floor of 0.1 nH, kicks RFIN with 40 fC in 20 ps and compares the first and the last nanosecond of 10 ns. With 0.3 nH of gate wiring (``make kick-wiring``) the kick decays by 119.5 dB at tt and 121.9 dB at ss_cold. The resistor costs about 0.2 dB of noise figure (scratch noise runs of the design failure notes).
+
+Bond wire
+---------
+
+The match is made for a 50 ohm port at RFIN itself, as with a bump or a very short wire. A bond wire and its pad change it, so the sp bench also gives S11 behind 0.5 and 1 nH of wire with 50 fF of pad on the chip side, cascaded from its 20 MHz sweeps, and the noise bench simulates the noise figure behind them. With 1 nH the board must add a shunt capacitor of 0.35 pF across the port at the far end of the wire, which brings S11 back under -9.2 dB at every corner. The figures are those of the sign-off run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S11 maximum, 0.5 nH, high / low gain (dB)
+     - -9.04 / -7.85
+     - -10.56 / -9.04
+     - -8.96 / -7.99
+     - -7.92 / -6.96
+   * - S11 maximum, 1 nH, high / low gain (dB)
+     - -6.01 / -4.82
+     - -6.92 / -5.52
+     - -5.91 / -4.89
+     - -5.30 / -4.30
+   * - S11 maximum, 1 nH and 0.35 pF on the board, high / low gain (dB)
+     - -11.88 / -10.53
+     - -13.80 / -12.32
+     - -11.31 / -10.62
+     - -10.17 / -9.27
+   * - Noise figure maximum, 0.5 nH, high / low gain (dB)
+     - 3.10 / 12.0
+     - 4.11 / 12.9
+     - 2.63 / 10.6
+     - 2.46 / 11.0
+   * - Noise figure maximum, 1 nH, high / low gain (dB)
+     - 3.18 / 12.8
+     - 4.04 / 13.7
+     - 2.71 / 11.4
+     - 2.53 / 11.9
+
+With 0.5 nH the match holds -7 dB except in low gain at ff_cold (-6.96 dB). The bare input sits near 27 ohm in the middle of the band, so the wire and the board's capacitor form an L-section that raises it toward 50 ohm, and S11 with both is better than with no wire at all. The noise figure with the board's capacitor was not simulated.
 
 Linearity
 ---------
 
-The IIP3 row is judged on the Verilog-A model, in a two-tone transient at 5.995 and 6.005 GHz, each tone -30 dBm available from a 50 ohm source, over a 200 ns window that holds whole cycles of both tones and both third-order products. A second level of -40 dBm checks the slope of the products. The same two-tone on the extracted transistors at tt is recorded outside CI, because it takes about 32 minutes with one ngspice run on each level.
+The IIP3 row is judged on the Verilog-A model, in a two-tone transient at 5.995 and 6.005 GHz, each tone -30 dBm available from a 50 ohm source, over a 200 ns window that holds whole cycles of both tones and both third-order products. A second level of -40 dBm checks the slope of the products. The same two-tone on the extracted transistors at tt is recorded outside CI, because it takes about 36 minutes with one ngspice run on each level (2188 s wall on this revision).
 
 .. list-table::
    :header-rows: 1
@@ -376,26 +474,26 @@ The IIP3 row is judged on the Verilog-A model, in a two-tone transient at 5.995 
      - Tone gain (dB)
      - Command
    * - Model, tt
-     - -3.50
-     - 3.03
-     - 7.28
+     - -3.07
+     - 3.02
+     - 6.69
      - ``signoff run signoff/lna.toml`` (model bench)
    * - Extracted transistors, tt
-     - -2.91
+     - -2.50
      - 2.98
-     - 7.22
+     - 6.84
      - ``make two-tone``
 
-The two agree within 0.6 dB, with the model on the low side, and both sit 1.5 to 2.1 dB above the limit. Before the interstage was retuned, the transistors read -4.32 dBm, and -5.06 dBm with Ls1 at 3 ohm of DC resistance (design review, finding 18). The plot is of the model's products, from the sign-off run.
+The two agree within 0.6 dB, with the model on the low side, and both sit 1.9 to 2.5 dB above the limit. Before the interstage was first retuned, the transistors read -4.32 dBm, and -5.06 dBm with Ls1 at 3 ohm of DC resistance (design review, finding 18). On the revision before the coils were drawn, the model read -3.50 dBm and the transistors -2.91 dBm. The larger Ls2 lowers the low-gain S21 at 6 GHz by about 0.4 dB, and the IIP3 rises by about as much. The plot is of the model's products, from the sign-off run.
 
 .. image:: plot_two_tone.png
 
 The model
 ---------
 
-models/lna.va holds the small-signal circuit of the whole IP between M1's source and RFOUT, with the bias nodes at AC ground. The bench puts the fitted DC block and the pad capacitance between the port and the model. Each coil is its inductance and its series resistance at 6 GHz, taken from the coil model's Q of 10 and the TopMetal2 coefficient, so the model holds the coils' loss near 6 GHz only. The CG, CS and follower transconductors carry linear, square and cubic terms (i = gm v + gm2 v^2 + gm3 v^3), and the CS stage has its gate resistance, gate capacitances and the phase of its transconductance. Rd2 is the CS load beside Ld2, and the gain switch is a conductance and a capacitance at X that change with the range, as do the CS figures. Each transconductor has its channel noise (4kT gamma gm, gamma taken as 1 and not fitted) and each resistance its thermal noise. The model's noise is not judged by any row.
+models/lna.va holds the small-signal circuit of the whole IP between M1's source and RFOUT, with the bias nodes at AC ground. The bench puts the fitted DC block and the pad capacitance, with the ESD diodes' capacitance at the corner's operating point, between the port and the model. Each coil is its inductance and its series resistance at 6 GHz, read from the coil model in a short ngspice run at the corner's temperature, so the model holds the coils' loss near 6 GHz only. The CG, CS and follower transconductors carry linear, square and cubic terms (i = gm v + gm2 v^2 + gm3 v^3), and the CS stage has its gate resistance, gate capacitances and the phase of its transconductance. Rd2 is the CS load beside Ld2, and the gain switch is a conductance and a capacitance at X that change with the range, as do the CS figures. Each transconductor has its channel noise (4kT gamma gm, gamma taken as 1 and not fitted) and each resistance its thermal noise. The model's noise is not judged by any row.
 
-At every corner, the model bench (``python3 -m lna.model``) first finds the operating point of the transistors in both ranges. It then simulates each block alone at that point: admittances at 6 GHz of lna_cg (its gate bus joined to the damping resistor, the bypass held), lna_cs (in both ranges), lna_sf, lna_gsw (both states), the DC block and the two coupling capacitors, and a DC sweep of each stage's output current over 60 mV either side of its bias, fitted with a fifth-order polynomial. Node capacitances add the wire loads of the core netlist and the coils' substrate capacitance. The bench compares the model's S21 at 6 GHz in ngspice with the transistors' in both ranges. The table holds the figures of the model bench in the sign-off run.
+At every corner, the model bench (``python3 -m lna.model``) first finds the operating point of the transistors in both ranges. It then simulates each block alone at that point: admittances at 6 GHz of lna_cg (its gate bus joined to the damping resistor, the bypass held), lna_cs (in both ranges), lna_sf, lna_gsw (both states), the DC block and the two coupling capacitors, and a DC sweep of each stage's output current over 60 mV either side of its bias, fitted with a fifth-order polynomial. Node capacitances add the wire loads of the core netlist and the coils' substrate capacitance at each end, read from the coil model in the same run. The bench compares the model's S21 at 6 GHz in ngspice with the transistors' in both ranges. The table holds the figures of the model bench in the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -405,21 +503,21 @@ At every corner, the model bench (``python3 -m lna.model``) first finds the oper
      - Model, high / low gain (dB)
      - Worse error (dB)
    * - tt
-     - 17.66 / 7.28
-     - 18.23 / 7.34
-     - 0.57
+     - 17.29 / 6.90
+     - 17.71 / 6.74
+     - 0.42
    * - ss_hot
-     - 15.49 / 5.85
-     - 15.83 / 5.83
-     - 0.34
+     - 15.11 / 5.50
+     - 15.39 / 5.37
+     - 0.28
    * - ss_cold
-     - 18.00 / 8.44
-     - 18.55 / 8.41
-     - 0.55
+     - 17.68 / 8.06
+     - 18.04 / 7.91
+     - 0.36
    * - ff_cold
-     - 18.94 / 8.52
-     - 19.73 / 8.50
-     - 0.78
+     - 18.59 / 8.05
+     - 19.18 / 7.87
+     - 0.60
 
 Plots
 -----
@@ -463,12 +561,15 @@ The five leaves are drawn in Magic and each has its own sign-off with zero DRC e
    * - Drawn core
      - the five leaves
      - 16505
+   * - Coils
+     - Ls1, Ld1, Lg2, Ls2 and Ld2, each the bounding box of its drawn cell (section Coils)
+     - 108731
 
-Not drawn: the DC block, coupling, bypass and decoupling capacitors of the core (cap_cmim, about 24700 um2 at 1.5 fF/um2), the wiring between the leaves (estimated as capacitors in the core netlist, and the CG gate wiring as an inductance) and the five coils.
+Not drawn yet: the DC block, coupling, bypass and decoupling capacitors of the core (cap_cmim, about 24700 um2 at 1.5 fF/um2), the two ESD diodes, and the wiring between the leaves (estimated as capacitors in the core netlist, and the CG gate wiring as an inductance). The leaves, those capacitors and the coils add up to about 0.15 mm2 for the IP with its coils, before the ESD diodes, the wiring and the spacing that the coils need from each other and from the core.
 
 .. image:: layout_lna_gsw.png
 
-The other leaves are in layout_lna_cg.png, layout_lna_cs.png, layout_lna_sf.png and layout_lna_bias.png, written by ``make layout-png``.
+The other leaves are in layout_lna_cg.png, layout_lna_cs.png, layout_lna_sf.png and layout_lna_bias.png, and Ld1 in layout_lna_ld1.png, written by ``make layout-png``.
 
 Views
 -----

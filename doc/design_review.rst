@@ -161,7 +161,7 @@ The signed-off drawn core was read as netlists, schematics, layout scripts and r
 Review of the retuned interstage
 --------------------------------
 
-The revision with both tanks at one centre, coils with a drawn coil's DC resistance, the DC block at RFIN and the damped CG gate was reviewed again on copies of its sign-off decks, together with the run time of its CI. The finding below is repaired on this revision. Findings 24 to 26 and 28 to 31 of the same review are open and not in this table yet.
+The revision with both tanks at one centre, coils with a drawn coil's DC resistance, the DC block at RFIN and the damped CG gate was reviewed again on copies of its sign-off decks, together with the run time of its CI. Findings 24 to 29 are repaired on this revision, and 30 and 31 are open. Unless a row says otherwise, the figures of the fixes come from ``signoff run signoff/lna.toml`` on a clean clone of this revision.
 
 .. list-table::
    :header-rows: 1
@@ -172,16 +172,51 @@ The revision with both tanks at one centre, coils with a drawn coil's DC resista
      - Severity
      - Fix
      - Covered by
+   * - 24
+     - The tanks were tuned on 10 fF per nH from each coil to substrate, a figure that no drawing gave. Counting every edge of the 8 um spirals that the model described with the kit's TopMetal2 coefficients gave 24 to 50 fF per nH, and 2.5 times the modelled capacitance dropped S21 to 8.2 dB and raised NF to 5.09 dB at tt.
+     - high
+     - Each coil is drawn (layout/lna_coil.tcl, a square TopMetal2 spiral with a TopMetal1 underpass, from its own line in the top netlist) and the coil model computes its inductance (modified Wheeler), DC resistance (drawn trace) and substrate capacitance (kit coefficients, with the share of fringe that Magic keeps between turns) from the same geometry. The formula reads 7 to 14 % under Magic's extraction of each drawn coil, 11 to 14 fF per nH for the compact coils. Ld1 moved from 4.63 to 4.31 nH and Ls2 from 0.249 to 0.352 nH, and Ls1 is drawn 8 um wide to keep its 4.3 ohm. The tanks sit at 5.38 and 5.46 GHz at tt, and every locked and project row holds on the drawn coils (S21 at least 13.55 dB at ss_hot, NF at most 4.57 dB). With every coil's capacitance 1.3 times its drawn figure (``make crossings``), every locked row still holds at tt and ss_hot, with S21 at least 12.08 dB and NF at most 4.91 dB at ss_hot.
+     - tests/test_coils.py (the model within 20 % of Magic on each drawn coil, DC resistance at most half of the 6 GHz loss); every row of the sign-off; ``make crossings`` at tt and ss_hot with coil_cap_scale = 1.3
+   * - 25
+     - RFIN had no ESD protection, and the DC block's MIM plate was the pad.
+     - medium
+     - The kit's diodevdd_2kv and diodevss_2kv sit at RFIN on the pad side of the DC block in the core netlist, about 55 fF together at tt (model bench). Every locked row holds with them. S11 at tt is -9.97 dB in high gain and -8.97 dB in low gain, so both stretch S11 rows are missed and listed as pending. NF is 3.44 dB at tt and 4.57 dB at ss_hot.
+     - every row of the sign-off, on the core netlist with the diodes
+   * - 26
+     - The match assumed a port with no bond wire, and no document said so. With 1 nH and a 50 fF pad S11 was -6.10 dB at tt.
+     - medium
+     - The datasheet states that the match is made at RFIN with no bond wire (a bump or a very short wire). The sp bench prints S11 behind 0.5 and 1 nH with a 50 fF pad, cascaded from its 20 MHz sweeps, and the noise bench simulates NF behind them. With 1 nH S11 is -6.01 and -4.82 dB at tt (high and low gain). A 0.35 pF shunt capacitor across the port at the board end of the wire brings it to -11.88 and -10.53 dB at tt and at most -9.27 dB over the corners.
+     - figures of the sp and noise benches at every corner
    * - 27
      - CI was close to its time on a smaller machine. A clean clone passed in 80 minutes on 8 cores with other work running and used 258 CPU-minutes. The planted gate-damping fault made the kick oscillate, and ngspice then took 12 to 27 minutes a corner. The function bench's 350 ns wake-up at 10 ps steps took up to 23 minutes a corner.
      - medium
      - Two project rows hold the Edwards-Sinsky mu above 1 from 0.1 to 100 GHz in both ranges, from the sp bench with the CG gate wiring at the kick bench's margin (0.1 nH), and the gate-damping fault is aimed at the high-gain row. With the damping shorted, mu falls to -1.16 at 46.3 GHz at tt and -1.18 at ff_cold. The function bench runs the wake-up at the steps that accuracy sets and caps them at 10 ps only from 10 ns before the tone. Its gain moved by at most 0.002 dB at every corner. A clean clone with an empty HOME ran ``.ci/run`` in 537 s wall on 8 cores, with 45 CPU-minutes in the sign-off.
      - project rows mu_hg_gate and mu_lg_gate at every corner, planted fault cg_gate_damping; the function bench's row at every corner; the wall and CPU time that ``.ci/run`` prints
+   * - 28
+     - The 10 pF DC block and the two 9.6 pF decoupling capacitors were larger than the 8 pF that the kit's MIM generator draws.
+     - low
+     - The DC block is two 5 pF units and the decoupling four 4.8 pF units in the core netlist.
+     - the drawn core's DRC and LVS, once the core is drawn
+   * - 29
+     - The power-down current left out the 100 uA reference, which keeps flowing into IREF while PD ties it to VSS.
+     - low
+     - The datasheet's power-down row says that the system must turn the reference off with PD, and gives the current with it left on.
+     - the datasheet's power-down row
+   * - 30
+     - The model drifts from the transistors away from 6 GHz. Over 3.1 to 8.0 GHz its high-gain S21 was off by up to 6.2 dB and its S11 by up to 9.8 dB at tt, and the low-gain S21 by up to 3.0 dB, against 0.57 dB at 6 GHz.
+     - medium
+     - Open. The model is still fitted at 6 GHz. On this revision it agrees with the transistors within 0.60 dB at 6 GHz over the corners.
+     - the model bench's band error, not built yet
+   * - 31
+     - The high-gain response is not flat. At tt S21 ran from 16.9 to 23.4 dB over the band and varied by 3.45 dB within UWB channel 1.
+     - medium
+     - Partly repaired. The sp bench prints the ripple over the band and within channels 1, 2, 5 and 9 from a 20 MHz sweep. The larger Ls2 took the band ripple at tt to 5.15 dB (16.4 to 21.5 dB), and within the channels it is 1.94, 2.07, 0.47 and 2.70 dB. Three attempts are in the design failure notes. Moving the tanks up by 5 % flattened channels 1 and 9 but left the gain step at ss_hot 0.75 dB above its floor.
+     - figures of the sp bench at every corner
 
 Recorded runs
 -------------
 
-Finding 11 is covered by a run outside CI, ``make open-pins``, which powers the IP up with PD and GAIN undriven (200 fF of board trace on each) and reads the bench 380 to 400 ns later, on the extracted core. At tt it gave PD at 1.15 V and GAIN at 1.15 V, so the IP is powered down, with a supply current of 0.58 uA, all three bias lines under 30 uV and the IREF pin at 34 mV.
+Finding 11 is covered by a run outside CI, ``make open-pins``, which powers the IP up with PD and GAIN undriven (200 fF of board trace on each) and reads the bench 380 to 400 ns later, on the extracted core. At tt it gave PD at 1.15 V and GAIN at 1.15 V, so the IP is powered down, with a supply current of 0.58 uA, all three bias lines under 30 uV and the IREF pin at 34 mV. On the revision with the drawn coils it gave the same levels and 0.57 uA.
 
 The redrawn schematics of finding 16 were checked against the first cut by netlisting the first cut's schematics again with xschem and comparing sorted device lines, with each finger array folded into one line. 41 device lines are identical. The others differ only by the repairs.
 
@@ -190,11 +225,11 @@ The redrawn schematics of finding 16 were checked against the first cut by netli
 - Rd2 is 1.2 um long in place of 2.73 um, for the low-gain linearity.
 - In lna_bias the cascodes of the reference and of both CS copies are gone, the reference is a diode, the gain switch drives the switched CS copy's gate (pgate_gain in place of pcas_gain), the CG copy has 41 fingers in place of 46, the CG replica is 2.5 um wide, the follower replica 3 um, and R_pcas is 37 um long (finding 14).
 
-Finding 19 is covered by ``make grounded-antenna``, which runs the sp and power benches at tt with a 22 nH shunt coil (1 ohm at DC) from RFIN to ground. It gave S11 of -9.88 dB (high gain) and -10.10 dB (low gain), a high-gain S21 minimum of 16.89 dB, a step of 10.37 dB and a supply power of 14.34 mW, the same as without the coil, since the DC block keeps the coil off the CG bias.
+Finding 19 is covered by ``make grounded-antenna``, which runs the sp and power benches at tt with a 22 nH shunt coil (1 ohm at DC) from RFIN to ground. It gave S11 of -9.88 dB (high gain) and -10.10 dB (low gain), a high-gain S21 minimum of 16.89 dB, a step of 10.37 dB and a supply power of 14.34 mW, the same as without the coil, since the DC block keeps the coil off the CG bias. On the revision with the drawn coils and the ESD diodes it gave S11 of -10.20 and -9.18 dB, an S21 minimum of 16.46 dB, a step of 10.39 dB and 14.35 mW.
 
-Finding 20 is also covered by ``make kick-wiring``, the kick bench with 0.3 nH of CG gate wiring in place of the drawn estimate. The kick decayed by 122.4 dB at tt and 125.4 dB at ss_cold. The planted fault cg_gate_damping, which leaves the gate loop undamped, grew the kick by 11.6 dB at tt and 13.8 dB at ff_cold and decayed it by only 11.6 dB at ss_cold, with 0.1 nH, in the faults of an earlier sign-off run. At ss_hot it still decayed by 124 dB. Since finding 27 the fault is caught by the gate-wiring mu row, and the kick is no longer run on it.
+Finding 20 is also covered by ``make kick-wiring``, the kick bench with 0.3 nH of CG gate wiring in place of the drawn estimate. The kick decayed by 122.4 dB at tt and 125.4 dB at ss_cold, and on the revision with the drawn coils by 119.5 dB at tt and 121.9 dB at ss_cold. The planted fault cg_gate_damping, which leaves the gate loop undamped, grew the kick by 11.6 dB at tt and 13.8 dB at ff_cold and decayed it by only 11.6 dB at ss_cold, with 0.1 nH, in the faults of an earlier sign-off run. At ss_hot it still decayed by 124 dB. Since finding 27 the fault is caught by the gate-wiring mu row, and the kick is no longer run on it.
 
-After the change of finding 18, ``make two-tone`` read an IIP3 of -2.91 dBm at tt in the low-gain range on the extracted transistors (slope 2.98), beside -3.50 dBm from the model in the sign-off run.
+After the change of finding 18, ``make two-tone`` read an IIP3 of -2.91 dBm at tt in the low-gain range on the extracted transistors (slope 2.98), beside -3.50 dBm from the model in the sign-off run. On the revision with the drawn coils it read -2.50 dBm (slope 2.98), beside -3.07 dBm from the model.
 
 Finding 21 is covered by a fresh clone of this revision with an empty HOME, which ran ``python3 -m pip install -r requirements.txt`` and ``make sp`` in 85 s and printed the S-parameter and noise figures at tt.
 

@@ -161,7 +161,7 @@ The first tank bench cut Cc from X and drove the cut plate with an AC current so
 Coil capacitance of the drawn spirals
 -------------------------------------
 
-The coil model used to put 10 fF per nH from the spiral to substrate, a figure that no drawing gave. The design review counted 24 to 50 fF per nH for the 8 um wide spirals that the model then described, by the kit's TopMetal2 coefficients with every edge counted. Each coil is now drawn (layout/lna_coil.tcl) and its capacitance comes from the drawn geometry. Magic shields an edge's fringe almost fully behind a neighbour 2 um away (two parallel TopMetal2 lines 2 um apart keep 3.6 % of the fringe on their facing edges), so a compact spiral of 5 to 6 turns, 3 to 3.5 um wide, extracts at 11 to 14 fF per nH, and the model's formula reads 7 to 13 % under Magic's figure on the five coils as built. Retuning on the drawn coils took three attempts, each a sign-off bench at one corner in a scratch copy of the project.
+The coil model used to put 10 fF per nH from the spiral to substrate, a figure that no drawing gave. The design review counted 24 to 50 fF per nH for the 8 um wide spirals that the model then described, by the kit's TopMetal2 coefficients with every edge counted. Each coil is now drawn (layout/lna_coil.tcl) and its capacitance comes from the drawn geometry. Magic shields an edge's fringe almost fully behind a neighbour 2 um away (two parallel TopMetal2 lines 2 um apart keep 3.6 % of the fringe on their facing edges), so a compact spiral of 5 to 6 turns, 3 to 3.5 um wide, extracts at 11 to 14 fF per nH, and the model's formula reads 7 to 14 % under Magic's figure on the five coils as built. Retuning on the drawn coils took three attempts, each a sign-off bench at one corner in a scratch copy of the project.
 
 1. The five coils drawn at the inductances of the old circuit (Ls1 5.98, Ld1 4.63, Lg2 5.47, Ls2 0.249 and Ld2 3.59 nH), without the ESD diodes. At tt the CG tank sat at 5.19 GHz and the series tank at 5.41 GHz (tank ratio 0.959, limit 0.95), with S21 of at least 16.63 dB, S11 of -11.38 and -10.94 dB and NF 3.32 dB.
 2. Ld1 down to 4.31 nH (outer side 118.5 um) with the ESD diodes in. The tanks moved to 5.39 and 5.41 GHz (ratio 0.995) at tt, and every locked row held at the four corners (S21 at least 13.94 dB at ss_hot, S11 at most -9.06 dB at ff_cold, NF at most 4.54 dB at ss_hot). But the bias block's own bench then gave M1 3.80 mA at tt against its 3.85 to 4.75 mA window. Ls1, 3 um wide, had 8.6 ohm at DC against 4.5 ohm before, and the CG bias copies no coil drop.
@@ -177,6 +177,11 @@ The high-gain S21 peaks near 3.3 GHz, at the lower split peak, and dips near 5 G
 1. Ld2 at 2.90, 3.20, 4.21 and 4.81 nH in place of 3.59 nH. The band ripple was 5.62, 5.53, 6.72 and 7.69 dB, and the lower values of Ld2 cost 0.7 to 1.7 dB of gain.
 2. Both tanks moved up by 5 % (Ld1 3.97 nH, Lg2 5.05 nH, tanks at 5.63 and 5.66 GHz). The band ripple stayed at 5.52 dB. The ripple within UWB channels 1 and 9 fell from 2.12 and 2.43 dB to 1.53 and 0.95 dB, but channel 2 rose to 2.25 dB, the gain step at ss_hot fell to 8.75 dB against its 8 dB floor and S11 at ff_cold rose to -8.07 dB. Moving the tanks down by 5 % raised the band ripple to 7.34 dB.
 3. Ls2 from 0.249 to 0.352 nH (outer side 82 to 95 um), which raises R2 (omega_T Ls2) and brings the split peaks closer. The band ripple fell to 5.09 dB, the ripple within channels 1, 2, 5 and 9 to 1.63, 1.63, 0.38 and 2.21 dB, and S11 in high gain to -10.01 dB at tt. S21 at 8 GHz fell by about 0.5 dB (at least 16.44 dB at tt and 13.58 dB at ss_hot) and NF at ss_hot rose to 4.53 dB. Raising Lg2 to 5.60 nH to bring the series tank back to the CG tank (tank ratio 0.984 to 0.997 at tt) cost another 0.24 dB at 8 GHz and raised the ripple to 5.27 dB, so Lg2 stays at 5.47 nH and Ls2 is built at 0.352 nH.
+
+Planted CS load fault no longer caught
+--------------------------------------
+
+The planted fault cs_load_length draws Rd2 1.6 um long in place of 1.2 um, in the schematic and the layout alike. On the revision before the coils were drawn it took the model's low-gain IIP3 at tt to -5.31 dBm, under the -5 dBm limit. With Ls2 at 0.352 nH the low-gain S21 at 6 GHz is about 0.4 dB lower, the IIP3 at tt is -3.07 dBm, and the fault takes it to -4.83 dBm, which meets the limit (faults of the clean-clone sign-off run). The patch stays as it is and the miss is listed in signoff/pending, so the LNA's sign-off ends OPEN.
 
 Corner parameters in the command benches
 ----------------------------------------
@@ -202,10 +207,10 @@ The budgets of the architecture were targets for the first cut. The circuit diff
      - 14.3 mW
    * - Ls1 and its DC drop
      - 50 to 90 mV
-     - 6.0 nH behind a 10 pF DC block, 4.5 ohm at DC, 19 mV at tt
+     - 6.0 nH behind a 10 pF DC block, 4.3 ohm at DC, 19 mV at tt
    * - Interstage centre
      - near 5.0 GHz
-     - near 5.3 GHz for both tanks, because a lower centre brought the upper peak in to 7 GHz and cost the 8 GHz edge
+     - near 5.4 GHz for both tanks, because a lower centre brought the upper peak in to 7 GHz and cost the 8 GHz edge
    * - Low-gain CS current
      - half
      - 0.4 of the high-gain current

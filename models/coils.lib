@@ -26,13 +26,13 @@
 * Capacitance to substrate uses Magic's extraction coefficients for TopMetal2
 * (3.233 aF/um2, 31.175 aF/um of edge) and TopMetal1 (5.649 aF/um2, 37.383
 * aF/um) over substrate. Magic shields most of an edge's fringe behind a
-* neighbour. Two parallel TopMetal2 lines keep 3.6 % of it on their facing
-* edges 2 um apart, 7.8 % at 3 um and 15.7 % at 5 um, so the outer and inner
-* outlines of the spiral count as edge, and the facing edges count at a share
-* taken on the line through the 2 and 5 um figures. Half of the total sits at
-* each end. The overlap of the underpass with the turns and the field between
-* the turns join points of one net, so the extraction gives none of it and
-* neither does the model.
+* neighbour. Two parallel TopMetal2 lines of one net, 400 um long, keep 3.6 %
+* of it on their facing edges 2 um apart, 7.8 % at 3 um and 15.7 % at 5 um in
+* Magic's extraction, so the outer and inner outlines of the spiral count as
+* edge, and the facing edges count at a share taken on the line through the 2
+* and 5 um figures. Half of the total sits at each end. The overlap of the
+* underpass with the turns and the field between the turns join points of one
+* net, so the extraction gives none of it and neither does the model.
 *
 * coil_rdc_scale scales the DC resistance alone and coil_cap_scale the
 * substrate capacitance, both for the coil crossings.

@@ -15,74 +15,74 @@ This is a low-noise amplifier for the UWB ranging receiver of a wearable health 
 
 ## Results
 
-The datasheet, doc/datasheet.rst, states every figure with its source, the plots and the model. Every figure below, except the two model rows, comes from the extracted layout of the five drawn leaves, with the core's capacitors, the wire loads between the leaves and the five coils reattached by netlist/lna_top.spice, in the run `signoff run signoff/lna.toml` on this revision. The run writes them to build/signoff/lna/spec/table.md, and each bench's own figures sit in its run folder there. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the passives at their matching extremes.
+The datasheet, doc/datasheet.rst, states every figure with its source, the plots and the model. Every figure below, except the two model rows, comes from the extracted layout of the five drawn leaves, with the core's capacitors and ESD diodes, the wire loads between the leaves and the five drawn coils reattached by netlist/lna_top.spice, in the run `signoff run signoff/lna.toml` on this revision. The run writes them to build/signoff/lna/spec/table.md, and each bench's own figures sit in its run folder there. Corners are tt (1.2 V, 27 C), ss_hot (1.08 V, 85 C), ss_cold (1.08 V, -20 C) and ff_cold (1.32 V, -20 C), with the passives at their matching extremes.
 
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
-| S21 minimum, 3.1 to 8.0 GHz, high gain (dB) | at least 10 | 16.9 | 14.2 | 16.9 | 18.1 | met |
-| S11 maximum over the band, high gain (dB) | at most -7 | -10.3 | -12.1 | -10.3 | -9.0 | met |
-| S11 maximum over the band, low gain (dB) | at most -7 | -9.9 | -11.7 | -10.1 | -8.7 | met |
-| Gain step at 6 GHz (dB) | 8 to 12 | 10.4 | 9.6 | 9.6 | 10.4 | met |
-| Noise figure maximum, 3.1 to 8.0 GHz, high gain (dB) | at most 5.0 | 3.18 | 4.26 | 2.68 | 2.38 | met |
-| Rollett K minimum, 0.1 to 30 GHz, high / low gain | above 1 | 3.8 / 67 | 6.8 / 100 | 4.3 / 91 | 2.2 / 48 | met |
-| \|delta\| maximum, 0.1 to 30 GHz, high / low gain | below 1 | 0.980 / 0.980 | 0.972 / 0.972 | 0.978 / 0.978 | 0.985 / 0.985 | met |
-| Supply power, high gain (mW) | at most 17 at tt | 14.3 | 11.8 | 11.4 | 17.2 | met (tt only) |
-| Transient gain at 6 GHz after PD release (dB) | at least 10 | 17.7 | 15.5 | 18.0 | 19.0 | met |
-| IIP3 at 6 GHz, low gain, model (dBm) | at least -5 at tt | -3.5 | -3.4 | -5.6 | -3.8 | met (tt only) |
-| Model against transistors, S21 at 6 GHz (dB) | at most 1 | 0.57 | 0.34 | 0.55 | 0.78 | met |
+| S21 minimum, 3.1 to 8.0 GHz, high gain (dB) | at least 10 | 16.4 | 13.6 | 16.9 | 18.1 | met |
+| S11 maximum over the band, high gain (dB) | at most -7 | -9.97 | -11.47 | -9.99 | -8.80 | met |
+| S11 maximum over the band, low gain (dB) | at most -7 | -8.97 | -9.98 | -9.15 | -8.09 | met |
+| Gain step at 6 GHz (dB) | 8 to 12 | 10.4 | 9.6 | 9.6 | 10.5 | met |
+| Noise figure maximum, 3.1 to 8.0 GHz, high gain (dB) | at most 5.0 | 3.44 | 4.57 | 2.91 | 2.60 | met |
+| Rollett K minimum, 0.1 to 30 GHz, high / low gain | above 1 | 6.3 / 74 | 11 / 111 | 6.8 / 98 | 3.9 / 53 | met |
+| \|delta\| maximum, 0.1 to 30 GHz, high / low gain | below 1 | 0.980 / 0.980 | 0.973 / 0.973 | 0.978 / 0.978 | 0.986 / 0.986 | met |
+| Supply power, high gain (mW) | at most 17 at tt | 14.4 | 11.7 | 11.4 | 17.2 | met (tt only) |
+| Transient gain at 6 GHz after PD release (dB) | at least 10 | 17.3 | 15.1 | 17.6 | 18.6 | met |
+| IIP3 at 6 GHz, low gain, model (dBm) | at least -5 at tt | -3.1 | -3.1 | -5.2 | -3.3 | met (tt only) |
+| Model against transistors, S21 at 6 GHz (dB) | at most 1 | 0.42 | 0.28 | 0.36 | 0.60 | met |
 | IREF pin voltage (V) | at most 0.85 | 0.43 | 0.47 | 0.48 | 0.40 | met |
 | Smallest vds less vdsat, conducting MOS (mV) | at least 50 | 119 | 79 | 82 | 126 | met |
-| Tank ratio, CG over series (interstage cut at Cc) | 0.95 to 1.05 | 0.978 | 0.964 | 0.986 | 0.992 | met |
-| Kick decay, first to last ns of 10 ns (dB) | at least 20 | 121 | 122 | 124 | 118 | met |
-| Rollett K minimum, 30 to 100 GHz, high / low gain | above 1 | 5.5e6 / 1.1e7 | 6.4e6 / 1.3e7 | 6.5e6 / 1.4e7 | 4.7e6 / 1.0e7 | met |
-| \|delta\| maximum, 30 to 100 GHz, high / low gain | below 1 | 0.825 / 0.820 | 0.823 / 0.819 | 0.829 / 0.824 | 0.830 / 0.823 | met |
+| Tank ratio, CG over series (interstage cut at Cc) | 0.95 to 1.05 | 0.984 | 0.971 | 0.994 | 0.997 | met |
+| Kick decay, first to last ns of 10 ns (dB) | at least 20 | 118 | 119 | 120 | 116 | met |
+| Rollett K minimum, 30 to 100 GHz, high / low gain | above 1 | 2.3e5 / 3.0e5 | 3.0e5 / 4.0e5 | 2.7e5 / 3.6e5 | 1.8e5 / 2.4e5 | met |
+| \|delta\| maximum, 30 to 100 GHz, high / low gain | below 1 | 0.906 / 0.905 | 0.907 / 0.906 | 0.908 / 0.907 | 0.907 / 0.905 | met |
 | mu minimum, 0.1 to 100 GHz, CG gate wiring 0.1 nH, high / low gain | above 1 | 1.005 / 1.005 | 1.006 / 1.006 | 1.006 / 1.006 | 1.004 / 1.004 | met |
-| Noise figure at tt, stretch (dB) | at most 4.0 | 3.18 | | | | met (stretch) |
-| S11 at tt, stretch, high / low gain (dB) | at most -10 | -10.3 / -9.9 | | | | high met, low missed (stretch) |
+| Noise figure at tt, stretch (dB) | at most 4.0 | 3.44 | | | | met (stretch) |
+| S11 at tt, stretch, high / low gain (dB) | at most -10 | -9.97 / -8.97 | | | | missed (stretch) |
 
-The IREF, headroom, tank, kick, 30 to 100 GHz and gate-wiring mu rows are the project's own. The mu rows run the sp bench with the CG gate wiring at the kick bench's margin, twice the drawn estimate and at least 0.1 nH. Their lowest mu sits at 0.1 GHz, where the coupling capacitors reflect nearly all of the signal at both ports, and above 30 GHz mu stays at 1.043 to 1.049. With the gate damping shorted, mu falls to -1.16 near 46 GHz at tt (Planted faults). The headroom row takes vds less vdsat of every MOS that carries more than 0.2 uA, from a transient 370 ns after PD release, and the bench names the device that sets it (MP_sf, the follower line's PMOS copy, at ss_hot). Ten mismatch samples at tt give a high-gain S21 minimum of 16.62 to 17.44 dB and a gain step of 10.08 to 10.70 dB. The stretch S11 of the low-gain range misses -10 dB at tt by 0.06 dB. It gates nothing and is listed in signoff/pending.
+The IREF, headroom, tank, kick, 30 to 100 GHz and gate-wiring mu rows are the project's own. The mu rows run the sp bench with the CG gate wiring at the kick bench's margin, twice the drawn estimate and at least 0.1 nH. Their lowest mu sits at 0.1 GHz, where the coupling capacitors reflect nearly all of the signal at both ports, and above 30 GHz mu stays at 1.042 to 1.049. With the gate damping shorted, mu falls to -1.16 near 46 GHz at tt (Planted faults). The headroom row takes vds less vdsat of every MOS that carries more than 0.2 uA, from a transient 370 ns after PD release, and the bench names the device that sets it (MP_sf, the follower line's PMOS copy, at ss_hot). Ten mismatch samples at tt give a high-gain S21 minimum of 16.24 to 16.97 dB and a gain step of 10.10 to 10.70 dB. The stretch S11 rows miss -10 dB at tt by 0.03 dB in high gain and 1.03 dB in low gain, because of the ESD diodes and of Ls1's drawn capacitance with M1's current restored (design failure notes). They gate nothing and are listed in signoff/pending.
 
 ### The interstage
 
-Both tanks sit near 5.3 GHz. The tank bench (`python3 -m lna.tank`) cuts Cc from X, reads the impedance of the CG tank (Ld1 with everything at X) and of the series tank (Cc, Lg2 and the CS input) and finds where each resonates. It then takes the fraction of the CG stage's available power that the series tank draws, whose two peaks are the conjugate-match frequencies. Lo and Kiang's Section III predicts those peaks from w/w0 - w0/w = +-sqrt(R1/R2 - 1)/Q, with R1 and R2 the two tanks' resistance at resonance and Q the geometric mean of their loaded Q.
+Both tanks sit near 5.4 GHz. The tank bench (`python3 -m lna.tank`) cuts Cc from X, reads the impedance of the CG tank (Ld1 with everything at X) and of the series tank (Cc, Lg2 and the CS input) and finds where each resonates. It then takes the fraction of the CG stage's available power that the series tank draws, whose two peaks are the conjugate-match frequencies. Lo and Kiang's Section III predicts those peaks from w/w0 - w0/w = +-sqrt(R1/R2 - 1)/Q, with R1 and R2 the two tanks' resistance at resonance and Q the geometric mean of their loaded Q.
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| CG tank, series tank (GHz) | 5.26, 5.38 | 5.18, 5.38 | 5.27, 5.35 | 5.35, 5.39 |
-| R1, R2 (ohm) | 701, 48 | 626, 49 | 780, 42 | 800, 46 |
-| Q1, Q2 | 4.5, 4.0 | 4.0, 3.9 | 5.1, 4.6 | 5.2, 4.2 |
-| Split peaks, predicted (GHz) | 3.49, 8.11 | 3.45, 8.08 | 3.49, 8.08 | 3.53, 8.16 |
-| Split peaks, simulated (GHz) | 3.42, 7.62 | 3.38, 7.60 | 3.42, 7.62 | 3.46, 7.68 |
-| Fraction of available power at the peaks | 0.93, 0.89 | 0.90, 0.90 | 0.94, 0.91 | 0.96, 0.87 |
-| Transfer at the centre (dB) | -6.4 | -6.0 | -7.3 | -7.0 |
+| CG tank, series tank (GHz) | 5.38, 5.46 | 5.30, 5.46 | 5.38, 5.41 | 5.46, 5.48 |
+| R1, R2 (ohm) | 690, 57 | 609, 57 | 770, 50 | 792, 57 |
+| Q1, Q2 | 4.6, 3.3 | 4.1, 3.3 | 5.3, 3.8 | 5.4, 3.4 |
+| Split peaks, predicted (GHz) | 3.59, 8.17 | 3.56, 8.12 | 3.58, 8.13 | 3.63, 8.23 |
+| Split peaks, simulated (GHz) | 3.54, 7.68 | 3.50, 7.64 | 3.52, 7.68 | 3.56, 7.74 |
+| Fraction of available power at the peaks | 0.98, 0.84 | 0.95, 0.87 | 0.98, 0.86 | 0.99, 0.82 |
+| Transfer at the centre (dB) | -5.6 | -5.2 | -6.5 | -6.1 |
 
-The lower peak agrees within 2 %. The upper one sits 6 % under the prediction, because Q1 exceeds Q2 and Section III's conjugate match needs them equal, and because the coils' inductance falls by about 6 % from 3 to 8 GHz. The CS stage's gain is highest at the lower peak, so the high-gain S21 peaks there (23.4 dB at tt) and is flatter above (16.9 to 19.2 dB from 4 to 8 GHz).
+The lower peak agrees within 2 %. The upper one sits 6 % under the prediction, because Q1 exceeds Q2 and Section III's conjugate match needs them equal, and because the coils' inductance falls by about 6 % from 3 to 8 GHz. The CS stage's gain is highest at the lower peak, so the high-gain S21 peaks there (21.6 dB at tt) and is flatter above (16.4 to 18.3 dB from 4 to 8 GHz). The sp bench prints the ripple over the band and within UWB channels 1, 2, 5 and 9 from a 20 MHz sweep, 5.15 dB and 1.94, 2.07, 0.47 and 2.70 dB at tt (the datasheet has every corner).
 
 Other figures of the same run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21 at 6 GHz, high / low gain (dB) | 17.7 / 7.3 | 15.5 / 5.9 | 18.0 / 8.4 | 18.9 / 8.5 |
-| Low-gain S21 at 3.1 / 8.0 GHz (dB) | -0.4 / -2.0 | -1.4 / -2.9 | -0.1 / -1.2 | 0.5 / -1.3 |
-| Gain step at 3.1 / 8.0 GHz (dB) | 22.8 / 19.2 | 20.7 / 17.1 | 22.0 / 18.8 | 24.2 / 20.7 |
-| S21 maximum over the band, high gain (dB) | 23.4 | 20.3 | 23.5 | 25.9 |
-| Band where high-gain S21 is 10 dB or more (GHz) | 2.51 to 8.92 | 2.62 to 8.57 | 2.56 to 8.87 | 2.46 to 9.16 |
-| mu minimum, 30 to 100 GHz, high / low gain | 1.046 / 1.046 | 1.042 / 1.043 | 1.044 / 1.045 | 1.048 / 1.049 |
-| CG current, in Ls1 (mA) | 4.30 | 3.93 | 3.91 | 4.69 |
-| CS current, in Ls2 (mA) | 3.78 | 3.36 | 3.20 | 4.22 |
-| Follower and bias current, the rest (mA) | 3.88 | 3.59 | 3.47 | 4.13 |
+| S21 at 6 GHz, high / low gain (dB) | 17.3 / 6.9 | 15.1 / 5.5 | 17.7 / 8.1 | 18.6 / 8.1 |
+| Low-gain S21 at 3.1 / 8.0 GHz (dB) | -0.7 / -2.2 | -1.8 / -3.1 | -0.3 / -1.4 | 0.3 / -1.5 |
+| Gain step at 3.1 / 8.0 GHz (dB) | 20.0 / 18.6 | 18.3 / 16.7 | 19.3 / 18.3 | 21.0 / 20.0 |
+| S21 maximum over the band, high gain (dB) | 21.5 | 18.7 | 21.9 | 23.7 |
+| Band where high-gain S21 is 10 dB or more (GHz) | 2.60 to 8.88 | 2.73 to 8.52 | 2.64 to 8.84 | 2.53 to 9.13 |
+| mu minimum, 30 to 100 GHz, high / low gain | 1.046 / 1.046 | 1.043 / 1.043 | 1.045 / 1.045 | 1.049 / 1.049 |
+| CG current, in Ls1 (mA) | 4.30 | 3.93 | 3.92 | 4.70 |
+| CS current, in Ls2 (mA) | 3.79 | 3.37 | 3.21 | 4.23 |
+| Follower and bias current, the rest (mA) | 3.87 | 3.58 | 3.46 | 4.12 |
 | M1 source DC level, behind the DC block (mV) | 19 | 21 | 14 | 17 |
-| Supply current in power-down (uA) | 7.5 | 8.2 | 7.8 | 6.2 |
+| Supply current in power-down, reference off (uA) | 7.5 | 8.2 | 7.8 | 6.2 |
 
-The low-gain range is narrow-band. Its S21 peaks near 5.5 GHz, where the step row at 6 GHz holds, and the step grows to about 20 dB at both band edges, because the shunt at X pulls the CG tank's resistance under the CS input resistance and the two conjugate-match peaks merge. The supply power of 17.2 mW at ff_cold is at 1.32 V, and the limit applies at 1.2 V and tt.
+The low-gain range is narrow-band. Its S21 peaks near 5.5 GHz, where the step row at 6 GHz holds, and the step grows to 17 to 21 dB at the band edges, because the shunt at X pulls the CG tank's resistance under the CS input resistance and the two conjugate-match peaks merge. The supply power of 17.2 mW at ff_cold is at 1.32 V, and the limit applies at 1.2 V and tt.
 
-The IIP3 row is judged on the Verilog-A model (models/lna.va), whose parameters the model bench fits at each corner from simulations of the extracted blocks. Its two-tone at tt reads -3.5 dBm, and the same two-tone on the extracted transistors (`make two-tone`) reads -2.9 dBm. The limit applies at tt only, and the model reads -5.6 dBm at ss_cold.
+The IIP3 row is judged on the Verilog-A model (models/lna.va), whose parameters the model bench fits at each corner from simulations of the extracted blocks. Its two-tone at tt reads -3.1 dBm, and the same two-tone on the extracted transistors (`make two-tone`) reads -2.5 dBm. The limit applies at tt only, and the model reads -5.2 dBm at ss_cold.
 
-### Coils, DC block and gate damping
+### Coils, input and gate damping
 
-The coils are lumped models in models/coils.lib. Each is a square TopMetal2 spiral 8 um wide with 2 um spacing, whose trace length comes from the modified Wheeler formula and whose DC resistance comes from the 0.011 ohm per square of TopMetal2 (4.2 ohm for a 5.6 nH coil of 3.5 turns). A two-section skin ladder brings the loss up to Q = 10 at 6 GHz and 27 C, with Q of 8.6 at 3.1 GHz and 11.0 at 8.0 GHz. The 6 GHz loss rises by 19 % at 85 C and falls by 20 % at -20 C. tests/test_coils.py runs the model in ngspice and checks these figures. The CG replica copies no coil drop, so M1's current follows the coil's DC resistance a little (Crossings and mismatch, section Coil resistance).
+Each coil is a square TopMetal2 spiral with a TopMetal1 underpass, drawn by layout/lna_coil.tcl from its own line in netlist/lna_top.spice into build/gds/coils/. The lumped model in models/coils.lib takes its inductance from the modified Wheeler formula, its DC resistance from the drawn trace and its substrate capacitance from the kit's extraction coefficients, all from the same turns, width, spacing and outer side, and a two-section skin ladder brings the loss to Q = 10 at 6 GHz and 27 C. tests/test_coils.py extracts each drawn coil with Magic and holds the model's capacitance within 20 % of it (the model reads 7 to 14 % under). The compact coils have 11 to 14 fF per nH. Ls1 is drawn 8 um wide (4.35 ohm) because M1's current flows through it and the CG replica copies no coil drop. The datasheet's section Coils lists each coil's size, trace, inductance, resistance and capacitance.
 
-A 10 pF cap_cmim DC block sits in the core between RFIN and M1's source, with Ls1 on the source side, so the port takes a DC-grounded antenna, a balun or an ESD shunt coil. The 5 pF CG gate bypass sits in lna_cg beside M1, its bottom plate on M1's guard ring, behind a 4 ohm rsil gate resistor. The drawn run from the farthest gate finger to the bypass is about 35 um, which the core netlist carries as 0.035 nH between M1's gate bus and the resistor (extraction carries no inductance). The kick bench doubles that estimate and takes at least 0.1 nH.
+The kit's 2 kV ESD diodes sit on RFIN, and a 10 pF DC block of two cap_cmim units sits in the core between them and M1's source, with Ls1 on the source side, so the port takes a DC-grounded antenna, a balun or an ESD shunt coil. The match is made for a port at RFIN with no bond wire. The sp bench also prints S11 behind 0.5 and 1 nH of bond wire with a 50 fF pad: with 1 nH it is -6.0 dB in high gain and -4.8 dB in low gain at tt, and a 0.35 pF shunt capacitor across the port at the board end of the wire brings it to -11.9 and -10.5 dB at tt and under -9.2 dB at every corner (datasheet, section Bond wire). The 5 pF CG gate bypass sits in lna_cg beside M1, its bottom plate on M1's guard ring, behind a 4 ohm rsil gate resistor. The drawn run from the farthest gate finger to the bypass is about 35 um, which the core netlist carries as 0.035 nH between M1's gate bus and the resistor (extraction carries no inductance). The kick bench doubles that estimate and takes at least 0.1 nH.
 
 ### Area
 
@@ -95,9 +95,10 @@ The five leaves are drawn, each signed off in its own configuration (signoff/lna
 | lna_sf | M3 over M4 | 560 | gain into 50 ohm -7.35 dB (min -8), ss_cold |
 | lna_gsw | Rsh, its 2 pF block, the switch and its gate filter | 3871 | switch on-resistance 20.8 ohm (max 30), ss_hot |
 | lna_bias | mirrors, replicas, power-down and gain logic | 5715 | CG current 3.93 to 4.71 mA (3.85 to 4.75) |
-| core | the leaves, plus 24700 um2 of cap_cmim DC block, coupling, bypass and decoupling capacitors that are not drawn | 16505 drawn | |
+| core | the leaves, plus 24700 um2 of cap_cmim DC block, coupling, bypass and decoupling capacitors and the two ESD diodes, which are not drawn yet | 16505 drawn | |
+| coils | Ls1, Ld1, Lg2, Ls2 and Ld2, each the bounding box of its drawn cell | 108731 | |
 
-The coils are lumped models and sit outside the core. The layout pictures are doc/layout_CELL.png, written by `make layout-png`.
+The coils sit outside the core, and with them the IP covers about 0.15 mm2 before the wiring and the spacing between coils. The layout pictures are doc/layout_CELL.png, written by `make layout-png`, and Ld1 is doc/layout_lna_ld1.png.
 
 ## Use
 
@@ -106,13 +107,13 @@ Set up the Python packages once, then run the main job, the S-parameters of both
     python3 -m pip install -r requirements.txt
     make sp
 
-`make sp` netlists the schematics and draws the leaves first, so it runs from a fresh clone. It prints the figures of both benches, and the Touchstone files land in build/signoff/lna.sim.sp/spec/sp/tt/ (hg.s2p and lg.s2p), with the noise data in build/signoff/lna.sim.noise/spec/noise/tt/noise.txt.
+`make sp` netlists the schematics and draws the leaves and coils first, so it runs from a fresh clone. It prints the figures of both benches, among them the high-gain ripple over the band and within UWB channels 1, 2, 5 and 9, and S11 and the noise figure of both ranges behind 0.5 and 1 nH of bond wire. The Touchstone files land in build/signoff/lna.sim.sp/spec/sp/tt/ (hg.s2p and lg.s2p from 0.1 to 100 GHz, hg_fine.s2p and lg_fine.s2p from 3.1 to 8.3 GHz in 20 MHz steps), with the noise data in build/signoff/lna.sim.noise/spec/noise/tt/ (noise.txt for high gain, noise_lg.txt and the bond-wire runs beside them).
 
 The whole test, which netlists the schematics, draws the five leaves, runs the pytest cases, prints the open items and runs the sign-off of the LNA and of each leaf:
 
     make check
 
-`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. On this revision the LNA and each leaf end SIGNOFF PASS, and signoff/pending holds only the missed low-gain stretch S11, which gates nothing. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. `make check` prints the wall time and the CPU time (user plus system) of the sign-off after the last verdict, and `.ci/run` prints its own wall time. For this revision a clean clone with an empty HOME ran `.ci/run` in 537 s wall on 8 cores, and its sign-off of the LNA and the five leaves took 521 s wall and 45 CPU-minutes (2681 s user, 37 s system), so a 2-core machine, which was not tried, would need roughly 25 minutes. No bench takes more than about 2 minutes a corner.
+`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. On this revision each leaf ends SIGNOFF PASS and the LNA ends SIGNOFF OPEN, because the planted fault cs_load_length is no longer caught (Planted faults) and is listed in signoff/pending. The list also holds the two missed stretch S11 rows, which gate nothing, and the noise figure of one crossing outside the locked corners. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. `make check` prints the wall time and the CPU time (user plus system) of the sign-off after the last verdict, and `.ci/run` prints its own wall time. For this revision a clean clone with an empty HOME ran `.ci/run` in 537 s wall on 8 cores, and its sign-off of the LNA and the five leaves took 521 s wall and 45 CPU-minutes (2681 s user, 37 s system), so a 2-core machine, which was not tried, would need roughly 25 minutes. No bench takes more than about 2 minutes a corner.
 
 Runs recorded outside CI, in Crossings and mismatch and in the design review:
 
@@ -135,24 +136,24 @@ Each fault is a patch that the sign-off applies to a copy of the project, and th
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/gsw_on_pd.patch | the gain switch wired to PD at the core level | spec:gain_step in signoff/lna.toml |
-| tests/faults/cs_load_length.patch | RD2 drawn 1.6 um long in the schematic and the layout alike | spec:iip3_lg in signoff/lna.toml (the model reads -5.31 dBm at tt in the faults of the sign-off run) |
+| tests/faults/gsw_on_pd.patch | the gain switch wired to PD at the core level | spec:gain_step in signoff/lna.toml (a step of 3.5 to 3.7 dB) |
+| tests/faults/cs_load_length.patch | RD2 drawn 1.6 um long in the schematic and the layout alike | not caught on this revision, and listed in signoff/pending. It moves the model's low-gain IIP3 at tt from -3.07 to -4.83 dBm, which still meets spec:iip3_lg's -5 dBm since the interstage was retuned on the drawn coils (-5.31 dBm on the revision before). |
 | tests/faults/gsw_gate_via.patch | a missing via on the switch gate | lvs in signoff/lna_gsw.toml |
-| tests/faults/cg_gate_damping.patch | the bypass and the bias feed swapped at the two ends of the CG gate resistor, in the schematic and the layout alike, which leaves the gate loop undamped | spec:mu_hg_gate in signoff/lna.toml (mu -1.16 at 46.3 GHz at tt, -1.16 at ss_cold and -1.18 at ff_cold, in the faults of the sign-off run and in runs of the sp bench on a patched copy). The kick bench is not run on it, because the oscillating core forces ngspice into small steps for many minutes a corner. |
+| tests/faults/cg_gate_damping.patch | the bypass and the bias feed swapped at the two ends of the CG gate resistor, in the schematic and the layout alike, which leaves the gate loop undamped | spec:mu_hg_gate in signoff/lna.toml (mu -1.16 at 46.9 GHz at tt, -1.15 at ss_cold and -1.18 at ff_cold in the faults of the sign-off run; at ss_hot it stays at 1.006). The kick bench is not run on it, because the oscillating core forces ngspice into small steps for many minutes a corner. |
 
 ## Ports
 
 | Port | Direction | Level | Function |
 |---|---|---|---|
-| RFIN | input | DC-blocked | 50 ohm antenna port, behind a 10 pF DC block inside the core. The antenna may be DC-grounded (a shorted monopole, a balun or an ESD shunt coil). |
+| RFIN | input | DC-blocked | 50 ohm antenna port, with the kit's 2 kV ESD diodes on the pad and a 10 pF DC block behind them inside the core. The antenna may be DC-grounded (a shorted monopole, a balun or an ESD shunt coil). The match is made with no bond wire. |
 | RFOUT | output | AC-coupled | 50 ohm output port |
 | VDD | supply | 1.08 to 1.32 V | The only supply |
 | VSS | ground | 0 V | Substrate and signal ground |
 | IREF | input | one Vgs, about 0.43 V at tt | 100 uA reference current pushed into the pin |
 | GAIN | input | CMOS, static | 1 selects the high-gain range, 0 the low-gain range; pulled to 1 by about 1 uA |
-| PD | input | CMOS, static | 1 powers the IP down; pulled to 1 by about 1 uA |
+| PD | input | CMOS, static | 1 powers the IP down; pulled to 1 by about 1 uA. PD ties IREF to VSS, so the system must turn the 100 uA reference off with it. |
 
-After PD is released, the CG current reaches 95 % of its final value in 126 ns and the CS current in 255 ns at tt, and the CS current takes up to 313 ns at ss_cold (power bench, wake_cg_ns and wake_cs_ns, from the coil currents). The power and headroom benches therefore read the IP 370 to 400 ns after the release. The function bench starts its tone at 300 ns and reads it from 330 to 350 ns, and its gain_drift_db, the change between two 10 ns windows, stays under 0.02 dB at every corner. Its transient runs the wake-up at the steps that accuracy alone sets, stops 10 ns before the tone and resumes with steps capped at 10 ps. It takes about 2 minutes a corner, against 7 to 8 minutes with the 10 ps cap from the start, and the gain of both agrees within 0.002 dB at every corner (runs of the function bench on this revision and on the one before).
+After PD is released, the CG current reaches 95 % of its final value in 126 ns and the CS current in 256 ns at tt, and the CS current takes up to 314 ns at ss_cold (power bench, wake_cg_ns and wake_cs_ns, from the coil currents). The power and headroom benches therefore read the IP 370 to 400 ns after the release. The function bench starts its tone at 300 ns and reads it from 330 to 350 ns, and its gain_drift_db, the change between two 10 ns windows, stays under 0.02 dB at every corner. Its transient runs the wake-up at the steps that accuracy alone sets, stops 10 ns before the tone and resumes with steps capped at 10 ps. It takes about 2 minutes a corner, against 7 to 8 minutes with the 10 ps cap from the start, and the gain of both agrees within 0.002 dB at every corner (runs of the function bench on this revision and on the one before).
 
 ## Tools
 
@@ -163,11 +164,11 @@ The flow uses what this machine provides: ngspice 45, OpenVAF, xschem, Magic, KL
 | Folder | Contents |
 |---|---|
 | xschem/ | Leaf schematics and symbols, drawn by hand |
-| layout/ | One Magic Tcl script a leaf, lib.tcl with the shared via and label procedures, res_markers.py (adds the resistor markers that Magic's GDS lacks) and render.py (layout pictures) |
+| layout/ | One Magic Tcl script a leaf, lna_coil.tcl (one coil, drawn from its line in lna_top.spice), lib.tcl with the shared via and label procedures, res_markers.py (adds the resistor markers that Magic's GDS lacks) and render.py (layout pictures) |
 | netlist/ | lna_core.spice (leaves, DC block, coupling and bypass capacitors, wire loads and the CG gate wiring between leaves) and lna_top.spice (core and the five coils) |
-| models/ | coils.lib, the lumped coil model (a TopMetal2 coil's DC resistance, Q of 10 at 6 GHz and 27 C), and lna.va, the Verilog-A model of the whole IP |
+| models/ | coils.lib, the lumped coil model (inductance, DC resistance and substrate capacitance of the drawn spiral, Q of 10 at 6 GHz and 27 C), and lna.va, the Verilog-A model of the whole IP |
 | benches/ | sp, noise, power, function, kick and open_pins benches, and block benches in benches/blocks/ |
-| lna/ | Python measurement code: S21, S11, gain step, K, delta, mu, band edges, noise figure, the interstage tanks, saturation margins, the model fit and the two-tone products |
+| lna/ | Python measurement code: S21, S11, gain step, K, delta, mu, band edges, ripple, S11 behind a bond wire, noise figure, the interstage tanks, saturation margins, the model fit and the two-tone products |
 | signoff/ | The sign-off configuration of the LNA and of each drawn leaf, the copy of the locked limits, and the pending list |
 | crossings/ | The configuration of the once-off crossings run, kept out of signoff/ so that CI does not run it |
 | tests/ | pytest cases, test inputs in tests/cases/, planted faults in tests/faults/ |
