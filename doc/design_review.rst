@@ -190,7 +190,7 @@ The revision with both tanks at one centre, coils with a drawn coil's DC resista
    * - 27
      - CI was close to its time on a smaller machine. A clean clone passed in 80 minutes on 8 cores with other work running and used 258 CPU-minutes. The planted gate-damping fault made the kick oscillate, and ngspice then took 12 to 27 minutes a corner. The function bench's 350 ns wake-up at 10 ps steps took up to 23 minutes a corner.
      - medium
-     - Two project rows hold the Edwards-Sinsky mu above 1 from 0.1 to 100 GHz in both ranges, from the sp bench with the CG gate wiring at the kick bench's margin (0.1 nH), and the gate-damping fault is aimed at the high-gain row. With the damping shorted, mu falls to -1.16 at 46.3 GHz at tt and -1.18 at ff_cold. The function bench runs the wake-up at the steps that accuracy sets and caps them at 10 ps only from 10 ns before the tone. Its gain moved by at most 0.002 dB at every corner. A clean clone with an empty HOME ran ``.ci/run`` in 537 s wall on 8 cores, with 45 CPU-minutes in the sign-off.
+     - Two project rows hold the Edwards-Sinsky mu above 1 from 0.1 to 100 GHz in both ranges, from the sp bench with the CG gate wiring at the kick bench's margin (0.1 nH), and the gate-damping fault is aimed at the high-gain row. With the damping shorted, mu falls to -1.16 at 46.3 GHz at tt and -1.18 at ff_cold. The function bench runs the wake-up at the steps that accuracy sets and caps them at 10 ps only from 10 ns before the tone. Its gain moved by at most 0.002 dB at every corner. A clean clone with an empty HOME ran ``.ci/run`` in 537 s wall on 8 cores, with 45 CPU-minutes in the sign-off. On the revision with the drawn coils it ran in 771 s wall, with 66 CPU-minutes in the sign-off.
      - project rows mu_hg_gate and mu_lg_gate at every corner, planted fault cg_gate_damping; the function bench's row at every corner; the wall and CPU time that ``.ci/run`` prints
    * - 28
      - The 10 pF DC block and the two 9.6 pF decoupling capacitors were larger than the 8 pF that the kit's MIM generator draws.

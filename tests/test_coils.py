@@ -313,11 +313,16 @@ def test_broken_extraction_fails(name, message):
 
 # Scale factors of the coil crossings
 
+def nominal_and_scaled(run_ngspice, folder, header):
+    """The nominal coil and the same coil under a scale parameter, each at 6 GHz."""
+    nominal = measure(run_ngspice, folder, "nominal", frequencies=[6 * GHZ])
+    scaled = measure(run_ngspice, folder, "scaled", header=header, frequencies=[6 * GHZ])
+    return nominal, scaled
+
+
 def test_rdc_scale_adds_dc_resistance_only(run_ngspice, tmp_path):
-    nominal_rdc, nominal_capacitance, nominal = measure(run_ngspice, tmp_path, "nominal",
-                                                        frequencies=[6 * GHZ])
-    rdc, capacitance, admittance = measure(run_ngspice, tmp_path, "scaled", header=".param coil_rdc_scale=2",
-                                           frequencies=[6 * GHZ])
+    (nominal_rdc, nominal_capacitance, nominal), (rdc, capacitance, admittance) = nominal_and_scaled(
+        run_ngspice, tmp_path, ".param coil_rdc_scale=2")
 
     assert rdc == pytest.approx(2 * nominal_rdc, rel=1e-3)
     assert capacitance == pytest.approx(nominal_capacitance, rel=1e-4)
@@ -331,10 +336,8 @@ def test_rdc_scale_adds_dc_resistance_only(run_ngspice, tmp_path):
 
 
 def test_cap_scale_scales_substrate_capacitance_only(run_ngspice, tmp_path):
-    nominal_rdc, nominal_capacitance, nominal = measure(run_ngspice, tmp_path, "nominal",
-                                                        frequencies=[6 * GHZ])
-    rdc, capacitance, admittance = measure(run_ngspice, tmp_path, "scaled", header=".param coil_cap_scale=2",
-                                           frequencies=[6 * GHZ])
+    (nominal_rdc, nominal_capacitance, nominal), (rdc, capacitance, admittance) = nominal_and_scaled(
+        run_ngspice, tmp_path, ".param coil_cap_scale=2")
 
     assert capacitance == pytest.approx(2 * nominal_capacitance, rel=1e-4)
     assert rdc == pytest.approx(nominal_rdc, rel=1e-4)
