@@ -167,12 +167,7 @@ def test_coil_values(tmp_path):
 
 
 def test_coil_model_of_the_project(tmp_path):
-    top = (TOP.replace("scale=1", "turns=6 width=3u outer=128u")
-           .replace("scale=2", "turns=5.5 width=3.5u outer=123u")
-           .replace("scale=3", "turns=6 width=3u outer=122u")
-           .replace("scale = 0.5", "turns=2 width=12u space=5u outer=82u")
-           .replace("scale=4", "turns=5.5 width=3.5u outer=108u"))
-    series, substrate = model.coil_values(tmp_path, CASES / "model_header_27c.spice", top)
+    series, substrate = model.coil_values(tmp_path, CASES / "model_header_27c.spice", model.TOP.read_text())
 
     # Q = 10 at 6 GHz and 27 C, the same capacitance at both ends
     for inductance, resistance in series.values():
