@@ -109,17 +109,19 @@ plots:
 two-tone: netlists layout
 	signoff sim signoff/lna.toml two_tone --corner tt
 
-# Touchstone files of both ranges at each corner, for system simulations
+# Touchstone files of both ranges at each corner, for system simulations,
+# and the group delay at the channel centres over the corners
 VIEW_CORNERS := tt ss_hot ss_cold ff_cold
 views: netlists layout
 	@mkdir -p build/views
 	@for corner in $(VIEW_CORNERS); do \
 	    signoff sim signoff/lna.toml sp --corner $$corner >build/views/sp_$$corner.log || exit 1; \
-	    for range in hg lg; do \
-	        cp build/signoff/lna.sim.sp/spec/sp/$$corner/$$range.s2p build/views/lna_$${range}_$$corner.s2p || exit 1; \
+	    for sweep in hg lg hg_fine lg_fine; do \
+	        cp build/signoff/lna.sim.sp/spec/sp/$$corner/$$sweep.s2p build/views/lna_$${sweep}_$$corner.s2p || exit 1; \
 	    done; \
 	done
-	@ls build/views/*.s2p
+	$(PYTHON) -m lna.views build/views --corners $(VIEW_CORNERS)
+	@ls build/views/*.s2p build/views/group_delay.txt
 
 clean:
 	rm -rf build

@@ -25,6 +25,10 @@ CHANNEL_CENTRES_HZ = {1: 3.4944e9, 2: 3.9936e9, 5: 6.4896e9, 9: 7.9872e9}
 # Coarsest grid that the ripple is taken from, 25 points to a channel
 RIPPLE_STEP_HZ = 20e6
 
+# Largest phase step between grid points that unwrapping may take as genuine.
+# A group delay of 6.25 ns would reach it on the 20 MHz grid.
+PHASE_STEP_LIMIT = np.pi / 2
+
 # Bond wire cases, each with a pad on the chip side
 BOND_WIRES = {"bond0p5": 0.5e-9, "bond1": 1e-9}
 PAD_CAPACITANCE = 50e-15
@@ -162,6 +166,39 @@ def channel_edges(number):
     except KeyError:
         raise MeasurementError(f"no UWB channel {number} in the band") from None
     return centre - CHANNEL_WIDTH_HZ / 2, centre + CHANNEL_WIDTH_HZ / 2
+
+
+def same_grid(freq, other, tolerance=FREQUENCY_TOLERANCE_HZ):
+    """Raise unless two sweeps have the same frequencies."""
+    freq = np.asarray(freq, dtype=float)
+    other = np.asarray(other, dtype=float)
+    if freq.shape != other.shape or np.any(np.abs(freq - other) > tolerance):
+        raise MeasurementError("the two sweeps do not share one frequency grid")
+
+
+def group_delay(freq, s21):
+    """Group delay -d(phase)/d(omega) of s21 in seconds, at every grid point."""
+    freq = np.asarray(freq, dtype=float)
+    s21 = np.asarray(s21, dtype=complex)
+    if freq.ndim != 1 or freq.shape != s21.shape or freq.size < 3:
+        raise MeasurementError("the group delay needs a sweep of 3 points or more")
+    if np.any(np.diff(freq) <= 0):
+        raise MeasurementError("frequencies must be strictly increasing")
+    if not np.all(np.isfinite(s21)):
+        raise MeasurementError("S21 contains NaN or infinite values")
+    if np.any(s21 == 0):
+        raise MeasurementError("S21 vanishes, so its phase is undefined")
+
+    phase = np.unwrap(np.angle(s21))
+    steps = np.abs(np.diff(phase))
+    if np.any(steps > PHASE_STEP_LIMIT):
+        where = freq[int(np.argmax(steps))]
+        raise MeasurementError(
+            f"S21 turns by {np.degrees(np.max(steps)):.0f} degrees in one step at {where / 1e9:g} GHz, "
+            f"too far to unwrap its phase")
+
+    # Second-order differences, central inside the sweep and one-sided at its ends
+    return np.gradient(-phase, 2.0 * np.pi * freq, edge_order=2)
 
 
 def ripple(freq, values, low=BAND_LOW_HZ, high=BAND_HIGH_HZ, step=RIPPLE_STEP_HZ,

@@ -9,7 +9,49 @@ from .readers import read_s2p
 from .rf import (BAND_HIGH_HZ, BAND_LOW_HZ, BOARD_CAPACITANCE, BOND_WIRES, CHANNEL_CENTRES_HZ,
                  GAIN_THRESHOLD_DB, STABILITY_HIGH_HZ, STABILITY_LOW_HZ, STABILITY_TOP_HZ,
                  STEP_FREQUENCY_HZ, band_edges, behind_bond_wire, channel_edges, db20, delta,
-                 mu_factor, ripple, rollett_k, value_at, window, worst)
+                 group_delay, mu_factor, ripple, rollett_k, same_grid, value_at, window, worst)
+
+RANGES = ("hg", "lg")
+STEP_CHANNELS = (2, 5, 9)
+PICOSECOND = 1e-12
+
+
+def channel_figures(fine):
+    """Gain step, group delay and their spread on the UWB channels, from the fine sweeps."""
+    freq, _ = fine["hg"]
+    same_grid(freq, fine["lg"][0])
+    s21 = {label: fine[label][1][:, 1, 0] for label in RANGES}
+    gain = {label: db20(s21[label]) for label in RANGES}
+    delay = {label: group_delay(freq, s21[label]) / PICOSECOND for label in RANGES}
+    step = gain["hg"] - gain["lg"]
+
+    lines = []
+    for number in STEP_CHANNELS:
+        centre = CHANNEL_CENTRES_HZ[number]
+        low, high = channel_edges(number)
+
+        # Gain step
+        for label in RANGES:
+            lines.append(cli.figure(f"s21_{label}_ch{number}_db", value_at(freq, gain[label], centre)))
+        lines += [cli.figure(f"step_ch{number}_db", value_at(freq, step, centre)),
+                  cli.figure(f"step_ch{number}_spread_db", ripple(freq, step, low, high))]
+
+        # Group delay and its move with the range
+        centre_delay = {}
+        for label in RANGES:
+            centre_delay[label] = value_at(freq, delay[label], centre)
+            lines += [cli.figure(f"gd_{label}_ch{number}_ps", centre_delay[label]),
+                      cli.figure(f"gd_{label}_ch{number}_var_ps", ripple(freq, delay[label], low, high))]
+        lines.append(cli.figure(f"gd_step_ch{number}_ps", centre_delay["lg"] - centre_delay["hg"]))
+
+    # Band figures of both ranges
+    for label in RANGES:
+        s = fine[label][1]
+        lines += [cli.figure(f"gd_{label}_band_min_ps", worst(freq, delay[label], "min")[0]),
+                  cli.figure(f"gd_{label}_band_max_ps", worst(freq, delay[label], "max")[0]),
+                  cli.figure(f"s22_{label}_max_db", worst(freq, db20(s[:, 1, 1]), "max")[0]),
+                  cli.figure(f"s12_{label}_max_db", worst(freq, db20(s[:, 0, 1]), "max")[0])]
+    return lines
 
 
 def measure(directory):
@@ -79,6 +121,8 @@ def measure(directory):
     for number in CHANNEL_CENTRES_HZ:
         low, high = channel_edges(number)
         lines.append(cli.figure(f"ripple_hg_ch{number}_db", ripple(freq_fine, s21_fine, low, high)))
+
+    lines += channel_figures(fine)
 
     # The bond wire and pad are lossless and linear, so the match behind them is
     # cascaded here from the fine sweeps. Simulating them costs an operating point

@@ -4,8 +4,8 @@ import numpy as np
 import pytest
 
 from lna.readers import read_s2p
-from lna.rf import (MeasurementError, band_edges, behind_bond_wire, channel_edges, db20, delta, mu_factor,
-                    ripple, rollett_k, value_at, window, worst)
+from lna.rf import (MeasurementError, band_edges, behind_bond_wire, channel_edges, db20, delta, group_delay,
+                    mu_factor, ripple, rollett_k, same_grid, value_at, window, worst)
 
 GHZ = 1e9
 
@@ -256,6 +256,33 @@ EXPECTED = {
     # The same behind 1 nH with 0.35 pF across the port, both worst at 8 GHz
     "s11_hg_bond1_board_max_db": -8.9296,
     "s11_lg_bond1_board_max_db": -5.3686,
+
+    # High-gain S21 at the channel centres against a flat -6.0206 dB in low gain.
+    # Channel 2's centre lies 0.36 of the way from 3.99 GHz (12.99 dB) to the
+    # 11 dB point at 4.0 GHz. The low-gain S21 is flat, so each step spreads
+    # as far as the high-gain ripple in its channel.
+    "s21_hg_ch2_db": 12.2736,
+    "s21_lg_ch2_db": -6.0206,
+    "step_ch2_db": 18.2942,
+    "step_ch2_spread_db": 2.2432,
+    "s21_hg_ch5_db": 15.4896,
+    "s21_lg_ch5_db": -6.0206,
+    "step_ch5_db": 21.5102,
+    "step_ch5_spread_db": 3.26,
+    "s21_hg_ch9_db": 17.4744,
+    "s21_lg_ch9_db": -6.0206,
+    "step_ch9_db": 23.4950,
+    "step_ch9_spread_db": 8.7248,
+
+    # Real S21, so no delay anywhere, and flat S22 and S12 in both files
+    **{f"gd_{label}_ch{number}_{kind}ps": 0.0
+       for label in ("hg", "lg") for number in (2, 5, 9) for kind in ("", "var_")},
+    **{f"gd_step_ch{number}_ps": 0.0 for number in (2, 5, 9)},
+    **{f"gd_{label}_band_{kind}_ps": 0.0 for label in ("hg", "lg") for kind in ("min", "max")},
+    "s22_hg_max_db": -20.0,
+    "s22_lg_max_db": -20.0,
+    "s12_hg_max_db": -40.0,
+    "s12_lg_max_db": -40.0,
 }
 
 
@@ -486,3 +513,142 @@ def test_bond_wire_and_pad_match_100_ohm():
     s11 = behind_bond_wire(np.array([5 * GHZ]), np.array([1 / 3]), 50 / omega, 0.01 / omega)
     assert np.abs(s11) == pytest.approx(0.0, abs=1e-12)
 
+
+
+# Group delay
+
+BAND = 3.1 * GHZ + 20e6 * np.arange(261)
+
+
+@pytest.mark.parametrize("offset", [0.0, 2.5])
+def test_group_delay_of_delay_line(offset):
+    # 250 ps turns S21 by 1.8 degrees a step and by 1.3 turns over the sweep
+    s21 = 0.5 * np.exp(1j * (offset - 2 * np.pi * BAND * 250e-12))
+    assert group_delay(BAND, s21) == pytest.approx(np.full(BAND.size, 250e-12), abs=1e-16)
+
+
+def test_group_delay_of_phase_advance():
+    s21 = np.exp(2j * np.pi * BAND * 250e-12)
+    assert group_delay(BAND, s21) == pytest.approx(np.full(BAND.size, -250e-12), abs=1e-16)
+
+
+def test_group_delay_of_shunt_capacitor():
+    # 1 pF across matched ports: S21 = 1 / (1 + j w tau) with tau = C Z0 / 2 = 25 ps,
+    # so the delay is tau / (1 + (w tau)^2), 13.24 ps at 6 GHz
+    omega = 2 * np.pi * BAND
+    tau = 25e-12
+    delay = group_delay(BAND, 1 / (1 + 1j * omega * tau))
+    assert delay == pytest.approx(tau / (1 + (omega * tau) ** 2), rel=1e-5)
+    assert value_at(BAND, delay, 6 * GHZ) == pytest.approx(13.2397e-12, abs=1e-16)
+
+
+def test_group_delay_of_ngspice_line(cases, run_ngspice, tmp_path):
+    # ngspice writes 7 digits, good to about 1 fs here
+    run_ngspice((cases / "delay_line_sp.cir").read_text(), tmp_path)
+    freq, s = read_s2p(tmp_path / "line.s2p")
+    assert db20(s[:, 1, 0]) == pytest.approx(-6.0206, abs=1e-4)
+    assert group_delay(freq, s[:, 1, 0]) == pytest.approx(np.full(freq.size, 250e-12), abs=0.01e-12)
+
+
+def line(freq, delay):
+    return np.exp(-2j * np.pi * freq * delay)
+
+
+@pytest.mark.parametrize("freq, s21, message", [
+    (BAND[:2], line(BAND[:2], 250e-12), "3 points"),
+    (BAND[::-1], line(BAND[::-1], 250e-12), "increasing"),
+    (BAND, np.where(BAND == BAND[100], np.nan, line(BAND, 250e-12)), "NaN"),
+    (BAND, np.where(BAND == BAND[100], 0.0, line(BAND, 250e-12)), "vanishes"),
+    (BAND[::75], line(BAND[::75], 250e-12), "unwrap"),
+])
+def test_group_delay_refuses(freq, s21, message):
+    # The last sweep steps 1.5 GHz, which turns the 250 ps line by 135 degrees
+    with pytest.raises(MeasurementError, match=message):
+        group_delay(freq, s21)
+
+
+def test_same_grid():
+    same_grid(BAND, BAND + 10.0)
+    with pytest.raises(MeasurementError, match="grid"):
+        same_grid(BAND, BAND[:-1])
+    with pytest.raises(MeasurementError, match="grid"):
+        same_grid(BAND, BAND + 20e6)
+
+
+# Channel views of two delay lines. The high-gain file has 15 dB + 1 dB/GHz and
+# 250 ps + 10 ps/GHz from 6 GHz, the low-gain file 5 dB and 400 ps - 20 ps/GHz.
+# |S22| runs from 0.1 up by 0.04/GHz and from 0.3 down by 0.04/GHz from 3.1 GHz,
+# |S12| from 0.02 down by 0.002/GHz and from 0.005 up by 0.001/GHz.
+
+CENTRES_GHZ = {2: 3.9936, 5: 6.4896, 9: 7.9872}
+LINES = {
+    "hg": {"gain": lambda ghz: 15 + (ghz - 6), "delay": lambda ghz: 250 + 10 * (ghz - 6),
+           "delay_var": 4.992, "band_min": 221.0, "band_max": 270.0,
+           "s22_max": db20(0.1 + 0.04 * 4.9), "s12_max": db20(0.02)},
+    "lg": {"gain": lambda ghz: 5.0, "delay": lambda ghz: 400 - 20 * (ghz - 6),
+           "delay_var": 9.984, "band_min": 360.0, "band_max": 458.0,
+           "s22_max": db20(0.3), "s12_max": db20(0.005 + 0.001 * 4.9)},
+}
+
+
+@pytest.mark.parametrize("high, low", [("hg", "lg"), ("lg", "hg")])
+def test_sp_command_channel_views(cases, run_module, figures, tmp_path, high, low):
+    for name in ("hg.s2p", "lg.s2p"):
+        shutil.copy(cases / "two_port_gain" / name, tmp_path / name)
+    shutil.copy(cases / "delay_lines" / f"{high}_fine.s2p", tmp_path / "hg_fine.s2p")
+    shutil.copy(cases / "delay_lines" / f"{low}_fine.s2p", tmp_path / "lg_fine.s2p")
+
+    result = run_module("lna.sp", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed, _ = figures(result.stdout)
+
+    # The step runs at 1 dB/GHz, up in one order and down in the other
+    files = {"hg": LINES[high], "lg": LINES[low]}
+    for number, ghz in CENTRES_GHZ.items():
+        for label, line_file in files.items():
+            assert printed[f"s21_{label}_ch{number}_db"] == pytest.approx(line_file["gain"](ghz), abs=1e-4)
+            assert printed[f"gd_{label}_ch{number}_ps"] == pytest.approx(line_file["delay"](ghz), abs=1e-4)
+            assert printed[f"gd_{label}_ch{number}_var_ps"] == pytest.approx(line_file["delay_var"], abs=1e-4)
+        step = files["hg"]["gain"](ghz) - files["lg"]["gain"](ghz)
+        assert printed[f"step_ch{number}_db"] == pytest.approx(step, abs=1e-4)
+        assert printed[f"step_ch{number}_spread_db"] == pytest.approx(0.4992, abs=1e-4)
+        delay_step = files["lg"]["delay"](ghz) - files["hg"]["delay"](ghz)
+        assert printed[f"gd_step_ch{number}_ps"] == pytest.approx(delay_step, abs=1e-4)
+
+    for label, line_file in files.items():
+        assert printed[f"gd_{label}_band_min_ps"] == pytest.approx(line_file["band_min"], abs=1e-4)
+        assert printed[f"gd_{label}_band_max_ps"] == pytest.approx(line_file["band_max"], abs=1e-4)
+        assert printed[f"s22_{label}_max_db"] == pytest.approx(line_file["s22_max"], abs=1e-4)
+        assert printed[f"s12_{label}_max_db"] == pytest.approx(line_file["s12_max"], abs=1e-4)
+
+
+def test_sp_command_channel_views_known_numbers(cases, run_module, figures, tmp_path):
+    for name in ("hg.s2p", "lg.s2p"):
+        shutil.copy(cases / "two_port_gain" / name, tmp_path / name)
+    for name in ("hg_fine.s2p", "lg_fine.s2p"):
+        shutil.copy(cases / "delay_lines" / name, tmp_path / name)
+
+    result = run_module("lna.sp", tmp_path)
+    assert result.returncode == 0, result.stderr
+    printed, _ = figures(result.stdout)
+
+    # Channel 5 at 6.4896 GHz: 15.4896 against 5 dB, and 254.896 against 390.208 ps
+    assert printed["step_ch5_db"] == pytest.approx(10.4896, abs=1e-4)
+    assert printed["gd_hg_ch5_ps"] == pytest.approx(254.896, abs=1e-4)
+    assert printed["gd_lg_ch5_ps"] == pytest.approx(390.208, abs=1e-4)
+    assert printed["gd_step_ch5_ps"] == pytest.approx(135.312, abs=1e-4)
+    assert printed["s22_hg_max_db"] == pytest.approx(-10.5742, abs=1e-4)
+    assert printed["s12_lg_max_db"] == pytest.approx(-40.0873, abs=1e-4)
+
+
+def test_sp_command_needs_one_grid_for_both_ranges(cases, run_module, tmp_path):
+    for name in SP_FILES:
+        shutil.copy(cases / "two_port_gain" / name, tmp_path / name)
+
+    # The low-gain fine sweep at 20 MHz and the high-gain one at 10 MHz
+    shutil.copy(cases / "delay_lines" / "lg_fine.s2p", tmp_path / "lg_fine.s2p")
+
+    result = run_module("lna.sp", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+    assert "share one frequency grid" in result.stderr
