@@ -298,6 +298,96 @@ Other figures of the same run:
 
 The ripple is the largest less the smallest high-gain S21 over the band or a 499.2 MHz UWB channel (centres 3.4944, 3.9936, 6.4896 and 7.9872 GHz), from the sp bench's 20 MHz sweep. The low-gain range is narrow-band. Its S21 peaks near 5.5 GHz, and the step row at 6 GHz holds, but the step grows to 17 to 21 dB at the band edges. The shunt at X pulls the CG tank's resistance under the CS input resistance, so the two conjugate-match peaks merge.
 
+Channels and group delay
+------------------------
+
+The sp bench also prints the gain step and the group delay of S21 on UWB channels 2, 5 and 9, and the largest S22 and S12 over the band, all from the 20 MHz sweeps. The group delay is -d(phase)/d(omega) of S21 with its phase unwrapped. We take it by second-order central differences on the sweep grid, one-sided at the two ends of the sweep. A value at a channel centre is interpolated between grid points, and a spread within a channel is the largest less the smallest value over its 499.2 MHz. The delay step is the low-gain less the high-gain delay, which a ranging receiver must add to its delay calibration when it changes range. No row judges these figures. The values below come from ``make views`` on this revision, at the nominal corners without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (channels 2 / 5 / 9)
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S21 at the centre, high gain (dB)
+     - 18.37 / 17.71 / 16.49
+     - 16.15 / 15.42 / 13.63
+     - 18.38 / 18.17 / 16.94
+     - 19.77 / 19.09 / 18.61
+   * - S21 at the centre, low gain (dB)
+     - 3.48 / 5.13 / -2.15
+     - 2.55 / 3.88 / -3.05
+     - 4.28 / 6.25 / -1.35
+     - 4.26 / 6.16 / -1.40
+   * - Gain step at the centre (dB)
+     - 14.89 / 12.58 / 18.64
+     - 13.60 / 11.54 / 16.68
+     - 14.10 / 11.93 / 18.29
+     - 15.51 / 12.93 / 20.01
+   * - Gain step spread within the channel (dB)
+     - 4.33 / 2.58 / 0.40
+     - 4.07 / 2.27 / 0.44
+     - 4.66 / 2.74 / 0.69
+     - 4.55 / 2.84 / 0.36
+   * - Group delay at the centre, high gain (ps)
+     - 178.8 / 155.2 / 219.0
+     - 185.6 / 159.2 / 210.3
+     - 176.5 / 160.7 / 232.4
+     - 172.2 / 150.1 / 231.1
+   * - Group delay spread within the channel, high gain (ps)
+     - 100.3 / 19.5 / 39.8
+     - 100.2 / 18.7 / 39.0
+     - 107.2 / 20.3 / 56.5
+     - 99.8 / 19.7 / 39.7
+   * - Group delay at the centre, low gain (ps)
+     - 158.1 / 171.1 / 98.3
+     - 167.8 / 170.8 / 103.4
+     - 165.2 / 178.9 / 101.4
+     - 150.4 / 172.0 / 94.6
+   * - Group delay spread within the channel, low gain (ps)
+     - 19.9 / 31.1 / 16.3
+     - 17.8 / 26.8 / 16.1
+     - 20.5 / 32.7 / 17.2
+     - 20.2 / 35.1 / 16.3
+   * - Delay step at the centre (ps)
+     - -20.7 / 15.9 / -120.7
+     - -17.8 / 11.6 / -106.9
+     - -11.3 / 18.1 / -131.0
+     - -21.8 / 21.9 / -136.5
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure (high / low gain), 3.1 to 8.0 GHz
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Group delay, smallest (ps)
+     - 131 / 98
+     - 136 / 103
+     - 132 / 101
+     - 127 / 94
+   * - Group delay, largest (ps)
+     - 538 / 218
+     - 494 / 212
+     - 580 / 226
+     - 602 / 223
+   * - S22 maximum (dB)
+     - -7.17 / -6.66
+     - -8.18 / -7.54
+     - -7.50 / -7.05
+     - -6.26 / -5.92
+   * - S12 maximum (dB)
+     - -43.4 / -60.9
+     - -45.4 / -61.6
+     - -44.5 / -61.8
+     - -41.5 / -59.7
+
+The high-gain delay peaks near 3.3 GHz with the lower of the split interstage peaks (538 ps at tt), so it changes by about 100 ps across channel 2. Above channel 2 it stays between 131 and 232 ps at tt. A change of range moves the delay by 11 to 22 ps at the centres of channels 2 and 5, and by 107 to 136 ps at the centre of channel 9 (4 cm of light travel at ff_cold), where the narrow low-gain response has already rolled off. Across the ten mismatch samples at tt the delay step moves by at most 5 ps on every channel.
+
 Interstage
 ----------
 
@@ -574,4 +664,4 @@ The other leaves are in layout_lna_cg.png, layout_lna_cs.png, layout_lna_sf.png 
 Views
 -----
 
-``make views`` writes Touchstone files of both ranges at each corner, build/views/lna_RANGE_CORNER.s2p (RANGE hg or lg), from the extracted core, 0.1 to 100 GHz in 1000 points, referred to 50 ohm with 30 fF of pad capacitance at each port and the IP's own DC block at RFIN. They are not committed.
+``make views`` writes Touchstone files of both ranges at each corner from the extracted core, referred to 50 ohm with 30 fF of pad capacitance at each port and the IP's own DC block at RFIN. build/views/lna_RANGE_CORNER.s2p (RANGE hg or lg) runs from 0.1 to 100 GHz in 1000 points, and lna_RANGE_fine_CORNER.s2p from 3.1 to 8.3 GHz in 20 MHz steps. The target then runs ``python3 -m lna.views build/views``, which reads the fine sweeps of every corner and writes group_delay.txt. It holds the group delay of each range at the centres of channels 2, 5 and 9 at each corner, the delay step (low gain less high gain), and the spread of each row over the corners. It fails if a corner's file is missing or garbled. On this revision the centre delays spread by 8 to 22 ps over the corners and the delay step by 10 to 30 ps. The files are not committed.

@@ -107,7 +107,7 @@ Set up the Python packages once, then run the main job, the S-parameters of both
     python3 -m pip install -r requirements.txt
     make sp
 
-`make sp` netlists the schematics and draws the leaves and coils first, so it runs from a fresh clone. It prints the figures of both benches, among them the high-gain ripple over the band and within UWB channels 1, 2, 5 and 9, and S11 and the noise figure of both ranges behind 0.5 and 1 nH of bond wire. The Touchstone files land in build/signoff/lna.sim.sp/spec/sp/tt/ (hg.s2p and lg.s2p from 0.1 to 100 GHz, hg_fine.s2p and lg_fine.s2p from 3.1 to 8.3 GHz in 20 MHz steps), with the noise data in build/signoff/lna.sim.noise/spec/noise/tt/ (noise.txt for high gain, noise_lg.txt and the bond-wire runs beside them).
+`make sp` netlists the schematics and draws the leaves and coils first, so it runs from a fresh clone. It prints the figures of both benches, among them the high-gain ripple over the band and within UWB channels 1, 2, 5 and 9, the gain step and the group delay of both ranges on channels 2, 5 and 9, S22 and S12 over the band, and S11 and the noise figure of both ranges behind 0.5 and 1 nH of bond wire. The Touchstone files land in build/signoff/lna.sim.sp/spec/sp/tt/ (hg.s2p and lg.s2p from 0.1 to 100 GHz, hg_fine.s2p and lg_fine.s2p from 3.1 to 8.3 GHz in 20 MHz steps), with the noise data in build/signoff/lna.sim.noise/spec/noise/tt/ (noise.txt for high gain, noise_lg.txt and the bond-wire runs beside them).
 
 The whole test, which netlists the schematics, draws the five leaves, runs the pytest cases, prints the open items and runs the sign-off of the LNA and of each leaf:
 
@@ -127,7 +127,7 @@ Runs recorded outside CI, in Crossings and mismatch and in the design review:
 
 For users and the datasheet:
 
-    make views         # Touchstone files of both ranges at each corner, in build/views
+    make views         # Touchstone files of both ranges at each corner and group_delay.txt, in build/views
     make plots         # datasheet plots in doc/, from the last sign-off run
 
 ## Planted faults
@@ -168,7 +168,7 @@ The flow uses what this machine provides: ngspice 45, OpenVAF, xschem, Magic, KL
 | netlist/ | lna_core.spice (leaves, DC block, coupling and bypass capacitors, wire loads and the CG gate wiring between leaves) and lna_top.spice (core and the five coils) |
 | models/ | coils.lib, the lumped coil model (inductance, DC resistance and substrate capacitance of the drawn spiral, Q of 10 at 6 GHz and 27 C), and lna.va, the Verilog-A model of the whole IP |
 | benches/ | sp, noise, power, function, kick and open_pins benches, and block benches in benches/blocks/ |
-| lna/ | Python measurement code: S21, S11, gain step, K, delta, mu, band edges, ripple, S11 behind a bond wire, noise figure, the interstage tanks, saturation margins, the model fit and the two-tone products |
+| lna/ | Python measurement code: S21, S11, S22, S12, gain step, group delay, K, delta, mu, band edges, ripple, S11 behind a bond wire, noise figure, the interstage tanks, saturation margins, the model fit, the two-tone products and the group delay over the corners (views.py) |
 | signoff/ | The sign-off configuration of the LNA and of each drawn leaf, the copy of the locked limits, and the pending list |
 | crossings/ | The configuration of the once-off crossings run, kept out of signoff/ so that CI does not run it |
 | tests/ | pytest cases, test inputs in tests/cases/, planted faults in tests/faults/ |
