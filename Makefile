@@ -109,8 +109,8 @@ plots:
 two-tone: netlists layout
 	signoff sim signoff/lna.toml two_tone --corner tt
 
-# Touchstone files of both ranges at each corner, for system simulations,
-# and the group delay at the channel centres over the corners
+# Touchstone files and noise figures of both ranges at each corner, for system
+# simulations, and the group delay at the channel centres over the corners
 VIEW_CORNERS := tt ss_hot ss_cold ff_cold
 views: netlists layout
 	@mkdir -p build/views
@@ -119,9 +119,11 @@ views: netlists layout
 	    for sweep in hg lg hg_fine lg_fine; do \
 	        cp build/signoff/lna.sim.sp/spec/sp/$$corner/$$sweep.s2p build/views/lna_$${sweep}_$$corner.s2p || exit 1; \
 	    done; \
+	    signoff sim signoff/lna.toml noise --corner $$corner >build/views/noise_$$corner.log || exit 1; \
+	    grep '^nf_' build/signoff/lna.sim.noise/spec/noise/$$corner/post.log >build/views/lna_nf_$$corner.txt || exit 1; \
 	done
 	$(PYTHON) -m lna.views build/views --corners $(VIEW_CORNERS)
-	@ls build/views/*.s2p build/views/group_delay.txt
+	@ls build/views/*.s2p build/views/lna_nf_*.txt build/views/group_delay.txt
 
 clean:
 	rm -rf build

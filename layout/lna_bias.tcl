@@ -6,10 +6,10 @@ snap internal
 
 # Mirror fingers per row, and the drain of each mirror device
 set mirror_rows {
-    {ref 4 cg 10 sf 8 cs 5 csg 8}
-    {ref 5 cg 10 sf 8 cs 5 csg 8}
-    {ref 5 cg 11 sf 7 cs 4 csg 8}
-    {ref 4 cg 10 sf 8 cs 5 csg 9}
+    {ref 4 cg 10 sf 8 cs 5 csg 20}
+    {ref 5 cg 10 sf 8 cs 4 csg 21}
+    {ref 5 cg 11 sf 7 cs 5 csg 21}
+    {ref 4 cg 10 sf 8 cs 4 csg 24}
 }
 set drain_net {ref pgate cg cg_rep sf sf_mid cs VBCS csg VBCS}
 set ports {IREF GAIN PD VBCG VBCS VBSF VDD VSS}
@@ -33,8 +33,8 @@ set band_a {
     {MN_cg_rep nmos 2.3 0.13 1 cg_rep cg_rep VSS}
     {XR_filter_cg rppd 0.5 3.6 - cg_rep VBCG}
     {MN_cg_off nmos 2 0.13 1 VBCG down VSS}
-    {MN_cs_rep nmos 2 0.13 1 VBCS VBCS cs_src}
-    {XR_cs rppd 20 0.88 - cs_src VSS}
+    {MN_cs_rep nmos 2 0.13 2 VBCS VBCS cs_src}
+    {XR_cs rppd 40 0.88 - cs_src VSS}
     {MN_cs_off nmos 2 0.13 1 VBCS down VSS}
     {MN_sf_off nmos 2 0.13 1 VBSF down VSS}
     {MN_iref_off nmos 2 0.13 1 IREF down VSS}

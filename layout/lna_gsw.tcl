@@ -5,9 +5,9 @@ drc off
 snap internal
 
 # The generator stops cap_cmim at 30 um a side, the kit's own PCell allows far more
-set shunt_res [magic::gencell_makecell sg13g2::rppd w 10 l 1.2 bar 0]
+set shunt_res [magic::gencell_makecell sg13g2::rppd w 2.5 l 3.5 bar 0]
 set block_cap [magic::gencell_makecell sg13g2::cap_cmim w 36.5 l 36.5 wmax 40 lmax 40]
-set switch [finger_nmos 22 0.13]
+set switch [finger_nmos 16 0.13]
 set keep_res [magic::gencell_makecell sg13g2::rhigh w 0.5 l 16 bar 0]
 set gate_res [magic::gencell_makecell sg13g2::rhigh w 0.5 l 6.7 bar 0]
 set gate_cap [magic::gencell_makecell sg13g2::cap_cmim w 18 l 18]
@@ -18,7 +18,7 @@ set nmos [magic::gencell_makecell sg13g2::sg13_lv_nmos w 0.5 l 0.13 nf 1 \
 load lna_gsw
 
 place $block_cap C_block 0 0
-place $shunt_res R_shunt 0 22.5
+place $shunt_res R_shunt -14 -23
 place $switch M_switch 0 -24.5
 place $keep_res R_keep -10 -29.5
 place $gate_res R_gate 14 -28
@@ -26,41 +26,47 @@ place $gate_cap C_gate 30.5 -9
 place $pmos MP_gain 22 -31
 place $nmos MN_gain 22 -36
 
-# X to R_shunt, and R_shunt up to the top plate of C_block
-via1 -4.5 23.24 4.5 23.44
-pin X metal2 -4.6 23.12 4.6 25.17
-via1 -4.5 21.56 4.5 21.76
-rect metal2 -4.6 21.18 4.6 22.08
-stack 2 6 -4.5 21.23 4.5 22.03
-rect metal6 -4.82 17.0 4.82 22.35
+# X on the bottom plate of C_block, whose substrate capacitance then loads the
+# tank directly instead of through R_shunt
+rect metal5 -4.05 18.5 4.05 21.45
+stack 2 5 -4 20.4 4 21.4
+pin X metal2 -4.6 20.3 4.6 22.35
+
+# Top plate down to the lower end of R_shunt
+via1 -14.75 -25.09 -13.25 -24.89
+rect metal2 -14.85 -25.9 -13.15 -24.6
+stack 2 6 -14.75 -25.85 -13.25 -24.65
+rect metal6 -15.07 -26.17 -12.93 -17.0
 
 # M_switch: drain combs up to the tail bus, source combs down to VSS, and
 # gate pads between the combs on both gate bars, joined by a Metal3 frame
-set fingers 22
+set fingers 16
 set pitch 0.51
 set y0 -24.5
+set edge [expr {$fingers / 2.0 * $pitch}]
 lassign [strips 0 $y0 $fingers $pitch 1 -20.3 -29.5] rising falling
 gate_pads 0 $y0 $fingers $pitch $rising $falling {1 -1}
 
-rect metal3 -7.58 [expr {$y0 + 1.2}] 7.58 [expr {$y0 + 1.55}]
-rect metal3 -7.58 [expr {$y0 - 1.55}] 7.58 [expr {$y0 - 1.2}]
-rect metal3 -7.58 [expr {$y0 - 1.55}] -6.58 [expr {$y0 + 1.55}]
-rect metal3 6.58 [expr {$y0 - 1.55}] 7.58 [expr {$y0 + 1.55}]
+set frame [expr {$edge + 1.97}]
+rect metal3 -$frame [expr {$y0 + 1.2}] $frame [expr {$y0 + 1.55}]
+rect metal3 -$frame [expr {$y0 - 1.55}] $frame [expr {$y0 - 1.2}]
+rect metal3 -$frame [expr {$y0 - 1.55}] [expr {1 - $frame}] [expr {$y0 + 1.55}]
+rect metal3 [expr {$frame - 1}] [expr {$y0 - 1.55}] $frame [expr {$y0 + 1.55}]
 
 # Outer source strips tied to the guard ring
-rect metal1 -6.04 [expr {$y0 - 0.2}] -5.74 [expr {$y0 + 0.2}]
-rect metal1 5.74 [expr {$y0 - 0.2}] 6.04 [expr {$y0 + 0.2}]
+set strip [expr {$edge + 0.13}]
+rect metal1 [expr {-$strip - 0.3}] [expr {$y0 - 0.2}] -$strip [expr {$y0 + 0.2}]
+rect metal1 $strip [expr {$y0 - 0.2}] [expr {$strip + 0.3}] [expr {$y0 + 0.2}]
 
-# Tail: drain bus, R_keep and the bottom plate of C_block. The label keeps the
+# Tail: drain bus, R_keep and the upper end of R_shunt. The label keeps the
 # bench probe on tail working when a layout fault breaks the match.
-rect metal2 -10.3 -21.5 5.74 -20.3
+rect metal2 -14.85 -21.5 $strip -20.3
 pin tail metal2 -10.3 -21.5 -8.0 -20.3
 via1 -10.18 -21.36 -9.82 -21.16
-stack 2 5 -4 -21.4 4 -20.4
-rect metal5 -4.05 -21.45 4.05 -18.5
+via1 -14.75 -21.11 -13.25 -20.91
 
 # switch_gate: Metal3 from the frame over R_gate to the top plate of C_gate
-rect metal3 7.58 -24.7 25.55 -24.1
+rect metal3 $frame -24.7 25.55 -24.1
 stack 1 3 13.82 -24.51 14.18 -24.31
 stack 3 6 23.5 -24.9 25.5 -23.9
 rect metal6 23.18 -25.22 25.82 -17.0
@@ -95,7 +101,7 @@ rect metal2 22.15 -39.5 22.41 -35.9
 via1 -10.18 -37.84 -9.82 -37.64
 rect metal2 -10.23 -39.5 -9.77 -37.6
 rect metal2 -1.0 -39.5 1.0 -29.5
-rect metal2 -5.74 -29.5 5.74 -28.3
+rect metal2 -$strip -29.5 $strip -28.3
 rect metal5 30.0 -21.5 38.0 -18.5
 stack 2 5 30.0 -21.4 38.0 -20.6
 rect metal2 36.0 -39.5 38.0 -20.6

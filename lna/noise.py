@@ -4,7 +4,10 @@ import sys
 
 from . import cli
 from .readers import read_noise
-from .rf import BAND_HIGH_HZ, BAND_LOW_HZ, BOND_WIRES, STEP_FREQUENCY_HZ, noise_figure_db, value_at, worst
+from .rf import (BAND_HIGH_HZ, BAND_LOW_HZ, BOND_WIRES, CHANNEL_CENTRES_HZ, STEP_FREQUENCY_HZ,
+                 noise_figure_db, value_at, worst)
+
+CHANNELS = (2, 5, 9)
 
 
 def band_noise_figure(path):
@@ -31,6 +34,12 @@ def measure(directory):
     for name, file_name in runs:
         freq, nf = band_noise_figure(directory / file_name)
         lines.append(cli.figure(name, worst(freq, nf, "max")[0]))
+
+    # Both ranges at the UWB channel centres, between the 100 MHz points
+    for label, file_name in (("hg", "noise.txt"), ("lg", "noise_lg.txt")):
+        freq, nf = band_noise_figure(directory / file_name)
+        for number in CHANNELS:
+            lines.append(cli.figure(f"nf_{label}_ch{number}_db", value_at(freq, nf, CHANNEL_CENTRES_HZ[number])))
     return lines
 
 

@@ -15,8 +15,8 @@ xcore RFIN RFOUT IREF GAIN PD VDD VSS S1 X XC G2 S2 Y lna_core
 * drawn wide to keep its DC resistance near 4 ohm.
 xls1 S1 VSS VSS lna_coil turns=5 width=8u space=5u outer=224u
 
-* CG tank, at one centre with the series tank: 4.31 nH, 6.1 ohm, 26 fF
-xld1 VDD X VSS lna_coil turns=5.5 width=3.5u outer=118.5u
+* CG tank, at one centre with the series tank: 4.63 nH, 6.4 ohm, 27 fF
+xld1 VDD X VSS lna_coil turns=5.5 width=3.5u outer=123u
 
 * series tank into the CS gate: 5.47 nH, 8.1 ohm, 26 fF
 xlg2 XC G2 VSS lna_coil turns=6 width=3u outer=122u

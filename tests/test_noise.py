@@ -8,7 +8,8 @@ from lna.readers import read_noise
 from lna.rf import MeasurementError, noise_figure_db
 
 NOISE_NAMES = ["nf_hg_max_db", "nf_hg_min_db", "nf_3g1_db", "nf_6g_db", "nf_8g_db", "nf_lg_max_db",
-               "nf_hg_bond0p5_max_db", "nf_lg_bond0p5_max_db", "nf_hg_bond1_max_db", "nf_lg_bond1_max_db"]
+               "nf_hg_bond0p5_max_db", "nf_lg_bond0p5_max_db", "nf_hg_bond1_max_db", "nf_lg_bond1_max_db",
+               "nf_hg_ch2_db", "nf_hg_ch5_db", "nf_hg_ch9_db", "nf_lg_ch2_db", "nf_lg_ch5_db", "nf_lg_ch9_db"]
 
 # Files of the low-gain range and the bond wire cases, against the figure each gives
 MORE_NOISE_FILES = {
@@ -64,7 +65,8 @@ def test_attenuator_noise(cases, run_ngspice, run_module, figures, tmp_path, tem
 
 def test_noise_command_on_slope(cases, run_module, figures, tmp_path):
     # F = 2, 1.5, 1.25 at 3.1, 4, 5 GHz, NF = 1 and 2 dB at 5.5 and 6.5 GHz,
-    # F = 2.5 and 3 at 7 and 8 GHz
+    # F = 2.5 and 3 at 7 and 8 GHz. The channel centres fall between the points:
+    # 3.9936 GHz near 4 GHz, 6.4896 GHz near 6.5 GHz and 7.9872 GHz near 8 GHz.
     shutil.copy(cases / "noise_slope" / "noise.txt", tmp_path / "noise.txt")
     fill_noise_folder(tmp_path)
     result = run_module("lna.noise", tmp_path)
@@ -77,6 +79,8 @@ def test_noise_command_on_slope(cases, run_module, figures, tmp_path):
         "nf_6g_db": 1.5,
         "nf_8g_db": 4.7712,
         **{name: 4.7712 for name in MORE_NOISE_FILES.values()},
+        **{f"nf_{label}_ch{number}_db": value for label in ("hg", "lg")
+           for number, value in ((2, 1.7698), (5, 1.9896), (9, 4.7611))},
     }, abs=1e-4)
 
 
@@ -92,6 +96,12 @@ BOND_CASE = {
     "nf_lg_bond0p5_max_db": 7.7815,
     "nf_hg_bond1_max_db": 6.9897,
     "nf_lg_bond1_max_db": 10.0,
+    "nf_hg_ch2_db": 2.4227,
+    "nf_hg_ch5_db": 3.2556,
+    "nf_hg_ch9_db": 4.7584,
+    "nf_lg_ch2_db": 8.4433,
+    "nf_lg_ch5_db": 7.3884,
+    "nf_lg_ch9_db": 6.9931,
 }
 
 

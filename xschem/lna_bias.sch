@@ -177,17 +177,18 @@ N 1020 -320 1050 -320 {lab=VDD}
 C {lab_pin.sym} 1050 -320 0 1 {name=l19 lab=VDD}
 N 1020 -290 1020 -100 {lab=sf_rep}
 
-T {19 x 8u/0.5u} 1120 -465 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -420 0 0 {name=MP_cs l=0.5u w=152u ng=19 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {18 x 8u/0.5u, 18 of 104 units
+in low gain} 1120 -485 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 -420 0 0 {name=MP_cs l=0.5u w=144u ng=18 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1220 -450 1220 -520 {lab=VDD}
 N 1180 -420 1180 -480 {lab=pgate}
 N 1220 -420 1250 -420 {lab=VDD}
 C {lab_pin.sym} 1250 -420 0 1 {name=l20 lab=VDD}
 N 1220 -390 1220 -250 {lab=VBCS}
 
-T {33 x 8u/0.5u,
+T {86 x 8u/0.5u,
 off in low gain} 1470 -475 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -420 0 1 {name=MP_csg l=0.5u w=264u ng=33 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1440 -420 0 1 {name=MP_csg l=0.5u w=688u ng=86 m=1 model=sg13_lv_pmos spiceprefix=X}
 N 1420 -450 1420 -520 {lab=VDD}
 N 1420 -420 1390 -420 {lab=VDD}
 C {lab_pin.sym} 1390 -420 0 0 {name=l22 lab=VDD}
@@ -241,17 +242,17 @@ C {lab_pin.sym} 990 200 0 0 {name=l30 lab=down}
 N 1080 200 1110 200 {lab=VSS}
 C {lab_pin.sym} 1110 200 0 1 {name=l31 lab=VSS}
 
-T {CS replica, one M2 finger} 1090 -30 0 0 0.2 0.2 {}
-T {2u/0.13u} 1120 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -70 0 0 {name=MN_cs_rep l=0.13u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {CS replica, two M2 fingers} 1090 -30 0 0 0.2 0.2 {}
+T {2 x 2u/0.13u} 1120 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 -70 0 0 {name=MN_cs_rep l=0.13u w=4u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 N 1180 -70 1160 -70 {lab=VBCS}
 N 1160 -130 1160 -70 {lab=VBCS}
 N 1160 -130 1220 -130 {lab=VBCS}
 N 1220 -70 1250 -70 {lab=VSS}
 C {lab_pin.sym} 1250 -70 0 1 {name=l32 lab=VSS}
 N 1220 -40 1220 -10 {lab=cs_src}
-T {about 15 ohm} 1120 30 0 0 0.2 0.2 {}
-C {sg13g2_pr/rppd.sym} 1220 20 0 0 {name=R_cs w=20e-6 l=0.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
+T {about 7.5 ohm} 1120 30 0 0 0.2 0.2 {}
+C {sg13g2_pr/rppd.sym} 1220 20 0 0 {name=R_cs w=40e-6 l=0.88e-6 model=rppd body=VSS spiceprefix=X b=0 m=1}
 N 1220 50 1220 420 {lab=VSS}
 N 1220 -200 1280 -200 {lab=VBCS}
 N 1280 -200 1280 170 {lab=VBCS}

@@ -5,20 +5,20 @@ V {}
 S {}
 E {}
 T {Gain-step shunt on X, closed for low gain (GAIN=0)} -160 -500 0 0 0.4 0.4 {}
-T {switch at the ground end, so its off
-capacitance is seen through R_shunt} 260 -440 0 0 0.25 0.25 {}
-T {about 38 ohm} -70 -310 0 0 0.25 0.25 {}
-T {2 pF DC block} -110 -205 0 0 0.25 0.25 {}
-T {22 x 2u,
-12 to 21 ohm on} 160 -70 0 0 0.25 0.25 {}
+T {bottom plate on X, so only the switch's
+off capacitance is seen through R_shunt} 260 -440 0 0 0.25 0.25 {}
+T {about 330 ohm} -80 -190 0 0 0.25 0.25 {}
+T {2 pF DC block} -110 -325 0 0 0.25 0.25 {}
+T {16 x 2u,
+15 to 24 ohm on} 160 -70 0 0 0.25 0.25 {}
 T {about 50 kohm} -220 50 0 0 0.25 0.25 {}
 T {about 20 kohm} 380 30 0 0 0.25 0.25 {}
 T {0.5 pF} 300 95 0 0 0.25 0.25 {}
 T {gain_low is high in low gain} 400 -300 0 0 0.25 0.25 {}
 N -160 -400 100 -400 {lab=X}
 N 100 -400 100 -330 {lab=X}
-N 100 -270 100 -240 {lab=shunt}
-N 100 -240 100 -210 {lab=shunt}
+N 100 -270 100 -240 {lab=plate}
+N 100 -240 100 -210 {lab=plate}
 N 100 -150 100 -90 {lab=tail}
 N 100 -90 100 -30 {lab=tail}
 N 100 -90 40 -90 {lab=tail}
@@ -61,20 +61,20 @@ C {ipin.sym} 680 -135 0 1 {name=p2 lab=GAIN}
 C {iopin.sym} 680 -240 0 0 {name=p3 lab=VDD}
 C {iopin.sym} -160 120 0 1 {name=p4 lab=VSS}
 C {lab_pin.sym} 540 -30 0 1 {name=l5 sig_type=std_logic lab=VSS}
-C {lab_wire.sym} 100 -240 0 0 {name=l1 sig_type=std_logic lab=shunt}
+C {lab_wire.sym} 100 -240 0 0 {name=l1 sig_type=std_logic lab=plate}
 C {lab_wire.sym} 40 -90 0 0 {name=l2 sig_type=std_logic lab=tail}
 C {lab_wire.sym} 230 0 0 0 {name=l3 sig_type=std_logic lab=switch_gate}
 C {lab_wire.sym} 440 -135 0 0 {name=l4 sig_type=std_logic lab=gain_low}
-C {sg13g2_pr/rppd.sym} 100 -300 0 0 {name=R_shunt
-w=10e-6
-l=1.2e-6
+C {sg13g2_pr/rppd.sym} 100 -180 0 0 {name=R_shunt
+w=2.5e-6
+l=3.5e-6
 model=rppd
 body=VSS
 spiceprefix=X
 b=0
 m=1
 }
-C {sg13g2_pr/cap_cmim.sym} 100 -180 0 0 {name=C_block
+C {sg13g2_pr/cap_cmim.sym} 100 -300 2 1 {name=C_block
 model=cap_cmim
 w=36.5e-6
 l=36.5e-6
@@ -83,8 +83,8 @@ spiceprefix=X
 }
 C {sg13g2_pr/sg13_lv_nmos.sym} 120 0 0 1 {name=M_switch
 l=0.13u
-w=44u
-ng=22
+w=32u
+ng=16
 m=1
 model=sg13_lv_nmos
 spiceprefix=X

@@ -18,7 +18,7 @@ xbias iref gain pd vbcg vbcs vbsf vdd_bias 0 lna_bias
 
 * CG stage M1 between its coils Ld1 and Ls1
 vcg vdd_rf cg_supply 0
-xld1 cg_supply cg_drain 0 lna_coil turns=5.5 width=3.5u outer=118.5u
+xld1 cg_supply cg_drain 0 lna_coil turns=5.5 width=3.5u outer=123u
 xm1a cg_drain vbcg rfin 0 sg13_lv_nmos w=52u l=0.13u ng=26 rfmode=1
 xm1b cg_drain vbcg rfin 0 sg13_lv_nmos w=52u l=0.13u ng=26 rfmode=1
 xls1 rfin 0 0 lna_coil turns=5 width=8u space=5u outer=224u
