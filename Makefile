@@ -109,10 +109,12 @@ plots:
 two-tone: netlists layout
 	signoff sim signoff/lna.toml two_tone --corner tt
 
-# Touchstone files and noise figures of both ranges at each corner, for system
-# simulations, and the group delay at the channel centres over the corners
+<<<<<<< HEAD
+# Touchstone files, noise figures and the fitted model of both ranges at each
+# corner, for system simulations (models/lna_model_example.sp loads one model),
+# and the group delay at the channel centres over the corners
 VIEW_CORNERS := tt ss_hot ss_cold ff_cold
-views: netlists layout
+views: netlists layout model
 	@mkdir -p build/views
 	@for corner in $(VIEW_CORNERS); do \
 	    signoff sim signoff/lna.toml sp --corner $$corner >build/views/sp_$$corner.log || exit 1; \
@@ -121,9 +123,13 @@ views: netlists layout
 	    done; \
 	    signoff sim signoff/lna.toml noise --corner $$corner >build/views/noise_$$corner.log || exit 1; \
 	    grep '^nf_' build/signoff/lna.sim.noise/spec/noise/$$corner/post.log >build/views/lna_nf_$$corner.txt || exit 1; \
+	    signoff sim signoff/lna.toml model --corner $$corner >build/views/model_$$corner.log || exit 1; \
+	    for range in hg lg; do \
+	        cp build/signoff/lna.sim.model/spec/model/$$corner/model_$$range.inc build/views/lna_model_$${range}_$$corner.inc || exit 1; \
+	    done; \
 	done
 	$(PYTHON) -m lna.views build/views --corners $(VIEW_CORNERS)
-	@ls build/views/*.s2p build/views/lna_nf_*.txt build/views/group_delay.txt
+	@ls build/views/*.s2p build/views/lna_nf_*.txt build/views/*.inc build/views/group_delay.txt
 
 clean:
 	rm -rf build

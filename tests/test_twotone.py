@@ -152,12 +152,13 @@ def test_bad_coil_lines_fail(old, new):
 
 
 def test_coil_values(tmp_path):
-    series, substrate = model.coil_values(tmp_path, CASES / "model_header_85c.spice", TOP,
-                                          CASES / "model_coils.lib")
+    ladders, substrate = model.coil_values(tmp_path, CASES / "model_header_85c.spice", TOP,
+                                           CASES / "model_coils.lib")
     hot = 1 + 4e-3 * (85 - 27)
     for key, scale in (("s1", 1), ("d1", 2), ("g2", 3), ("s2", 0.5), ("d2", 4)):
-        assert 1e9 * series[key][0] == pytest.approx(3 * scale, rel=1e-4)
-        assert series[key][1] == pytest.approx(2 * hot * scale, rel=1e-4)
+        assert 1e9 * ladders[key]["l"] == pytest.approx(3 * scale, rel=1e-4)
+        assert ladders[key]["r"] == pytest.approx(2 * hot * scale, rel=1e-4)
+        assert ladders[key]["lskin1"] + ladders[key]["lskin2"] == pytest.approx(0.0, abs=1e-15)
 
     # plus ends at 20 fF, minus ends at 30 fF, summed by node
     expected = {"s1": 20, "vss": 45, "vdd": 120, "x": 60, "xc": 60, "g2": 90, "s2": 10, "y": 120}
@@ -167,12 +168,16 @@ def test_coil_values(tmp_path):
 
 
 def test_coil_model_of_the_project(tmp_path):
-    series, substrate = model.coil_values(tmp_path, CASES / "model_header_27c.spice", model.TOP.read_text())
+    ladders, substrate = model.coil_values(tmp_path, CASES / "model_header_27c.spice", model.TOP.read_text())
 
-    # Q = 10 at 6 GHz and 27 C, the same capacitance at both ends
-    for inductance, resistance in series.values():
-        assert 0.1e-9 < inductance < 20e-9
-        assert resistance == pytest.approx(model.OMEGA * inductance / 10, rel=1e-4)
+    # The coil model is the same ladder, with corners at 3 and 12 GHz and Q = 10 at 6 GHz and 27 C.
+    for ladder in ladders.values():
+        assert ladder["fskin1"] == pytest.approx(3e9, rel=1e-3)
+        assert ladder["fskin2"] == pytest.approx(12e9, rel=1e-3)
+        assert ladder["lskin2"] == pytest.approx(ladder["lskin1"] / 2, rel=1e-3)
+        impedance = model.ladder_impedance([6e9], ladder)[0]
+        assert 0.1e-9 < impedance.imag / (2 * math.pi * 6e9) < 20e-9
+        assert impedance.real == pytest.approx(impedance.imag / 10, rel=1e-4)
     assert 1e15 * substrate["xc"] == pytest.approx(1e15 * substrate["g2"], rel=1e-4)
     assert 1e-15 < substrate["g2"] < 100e-15
 
@@ -194,7 +199,7 @@ def test_core_parts():
         ("xcblock2", ["s1", "rfin"], {"w": "20u", "l": "20u"}),
     ]
     assert capacitors["cout"] == [("xcout", ["outi", "rfout"], {"w": "36.5u", "l": "36.5u"})]
-    assert sorted(capacitors) == ["cblock", "cc", "cout"]
+    assert sorted(capacitors) == ["cblock", "cbyp_casc", "cc", "cdec", "cout"]
     assert [(unit, subcircuit) for unit, _, subcircuit, _ in protection] == [
         ("xesd_vdd", "diodevdd_2kv"), ("xesd_vss", "diodevss_2kv")]
 

@@ -16,8 +16,11 @@ xcc X XC cap_cmim w=25u l=25u
 xcout OUTI RFOUT cap_cmim
 + w=36.5u l=36.5u
 
-* bias bypass and decoupling, which the model does not carry
+* bias bypass, of which the model carries the cascode gate's
 xcbyp_cs VBCS VSS cap_cmim w=25u l=25u
+xcbyp_casc VSS VCASC cap_cmim w=30u l=30u
+
+* supply decoupling
 xcdec1 VDD VSS cap_cmim w=56.6u l=56.6u
 
 * wire loads
