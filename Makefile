@@ -109,7 +109,6 @@ plots:
 two-tone: netlists layout
 	signoff sim signoff/lna.toml two_tone --corner tt
 
-<<<<<<< HEAD
 # Touchstone files, noise figures and the fitted model of both ranges at each
 # corner, for system simulations (models/lna_model_example.sp loads one model),
 # and the group delay at the channel centres over the corners

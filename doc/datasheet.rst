@@ -142,14 +142,14 @@ Unless a row says otherwise, every figure below is taken from the extracted layo
      - extracted
    * - IIP3 at 6 GHz, low gain (dBm)
      - at least -5 at tt
-     - -3.1
-     - -5.2, ss_cold, outside the limit's condition
+     - -2.7
+     - -4.9, ss_cold, outside the limit's condition
      - not run
      - model
    * - Model against transistors, S21 at 6 GHz, worse range (dB)
      - at most 1
-     - 0.42
-     - 0.60, ff_cold
+     - 0.07
+     - 0.14, ss_hot
      - not run
      - model and extracted
    * - Transient gain at 6 GHz after PD release, high gain (dB)
@@ -213,7 +213,7 @@ Unless a row says otherwise, every figure below is taken from the extracted layo
      - not run
      - extracted
 
-The IREF, headroom, transient-gain, tank, kick, 30 to 100 GHz and gate-wiring mu rows are the project's own, added to the specification's. The mu rows repeat the sp bench with the CG gate wiring at the kick bench's margin (0.1 nH). Their minimum sits at 0.1 GHz, where both ports reflect nearly all of the signal. The IIP3 limit holds at tt, where the specification states it. At the other corners the model reads -3.1 dBm (ss_hot), -5.2 dBm (ss_cold) and -3.3 dBm (ff_cold), so a receiver that needs -5 dBm when cold must allow for it. Between 30 and 100 GHz the gain is far below 0 dB, so K is large, and the Edwards-Sinsky mu stays at 1.042 to 1.049 over the corners in both ranges. The \|delta\| of 0.98 in the specification's window sits at 0.1 GHz, where the DC block with Ls1 and the output coupling reflect nearly all of the signal at both ports.
+The IREF, headroom, transient-gain, tank, kick, 30 to 100 GHz and gate-wiring mu rows are the project's own, added to the specification's. The mu rows repeat the sp bench with the CG gate wiring at the kick bench's margin (0.1 nH). Their minimum sits at 0.1 GHz, where both ports reflect nearly all of the signal. The IIP3 limit holds at tt, where the specification states it. At the other corners the model reads -2.7 dBm (ss_hot), -4.9 dBm (ss_cold) and -3.0 dBm (ff_cold), so a receiver that needs -5 dBm when cold has only 0.1 dB in hand. Between 30 and 100 GHz the gain is far below 0 dB, so K is large, and the Edwards-Sinsky mu stays at 1.042 to 1.049 over the corners in both ranges. The \|delta\| of 0.98 in the specification's window sits at 0.1 GHz, where the DC block with Ls1 and the output coupling reflect nearly all of the signal at both ports.
 
 Other figures of the same run:
 
@@ -564,9 +564,9 @@ The IIP3 row is judged on the Verilog-A model, in a two-tone transient at 5.995 
      - Tone gain (dB)
      - Command
    * - Model, tt
-     - -3.07
+     - -2.67
      - 3.02
-     - 6.69
+     - 6.77
      - ``signoff run signoff/lna.toml`` (model bench)
    * - Extracted transistors, tt
      - -2.50
@@ -574,40 +574,130 @@ The IIP3 row is judged on the Verilog-A model, in a two-tone transient at 5.995 
      - 6.84
      - ``make two-tone``
 
-The two agree within 0.6 dB, with the model on the low side, and both sit 1.9 to 2.5 dB above the limit. Before the interstage was first retuned, the transistors read -4.32 dBm, and -5.06 dBm with Ls1 at 3 ohm of DC resistance (design review, finding 18). On the revision before the coils were drawn, the model read -3.50 dBm and the transistors -2.91 dBm. The larger Ls2 lowers the low-gain S21 at 6 GHz by about 0.4 dB, and the IIP3 rises by about as much. The plot is of the model's products, from the sign-off run.
+The two agree within 0.2 dB, with the model on the low side, and both sit 2.3 to 2.5 dB above the limit. The model fitted at 6 GHz alone read -3.07 dBm on the revision before. Before the interstage was first retuned, the transistors read -4.32 dBm, and -5.06 dBm with Ls1 at 3 ohm of DC resistance (design review, finding 18). On the revision before the coils were drawn, the model read -3.50 dBm and the transistors -2.91 dBm. The larger Ls2 lowers the low-gain S21 at 6 GHz by about 0.4 dB, and the IIP3 rises by about as much. The plot is of the model's products, from the sign-off run.
 
 .. image:: plot_two_tone.png
 
 The model
 ---------
 
-models/lna.va holds the small-signal circuit of the whole IP between M1's source and RFOUT, with the bias nodes at AC ground. The bench puts the fitted DC block and the pad capacitance, with the ESD diodes' capacitance at the corner's operating point, between the port and the model. Each coil is its inductance and its series resistance at 6 GHz, read from the coil model in a short ngspice run at the corner's temperature, so the model holds the coils' loss near 6 GHz only. The CG, CS and follower transconductors carry linear, square and cubic terms (i = gm v + gm2 v^2 + gm3 v^3), and the CS stage has its gate resistance, gate capacitances and the phase of its transconductance. Rd2 is the CS load beside Ld2, and the gain switch is a conductance and a capacitance at X that change with the range, as do the CS figures. Each transconductor has its channel noise (4kT gamma gm, gamma taken as 1 and not fitted) and each resistance its thermal noise. The model's noise is not judged by any row.
+models/lna.va holds the small-signal circuit of the whole IP between M1's source and RFOUT, one gain range for each parameter set. The bench puts the fitted DC block and the pad capacitance, with the ESD diodes' capacitance at the corner's operating point, between the port and the model. Each coil is the same ladder as the coil model, a series resistance and inductance followed by two skin rungs (an inductance beside a resistor), so its loss follows the coil model over the band. The on-chip supply is a node of its own, carrying the decoupling and the coils' substrate capacitance at VDD, and is fed through the bench's package (1 nH and 1 ohm). Ld1, Ld2, Rd2 and the follower's drain sit on it. With VDD held at AC ground, the model's high-gain S21 was off by about 2 dB near the lower peak.
 
-At every corner, the model bench (``python3 -m lna.model``) first finds the operating point of the transistors in both ranges. It then simulates each block alone at that point: admittances at 6 GHz of lna_cg (its gate bus joined to the damping resistor, the bypass held), lna_cs (in both ranges), lna_sf, lna_gsw (both states), the DC block and the two coupling capacitors, and a DC sweep of each stage's output current over 60 mV either side of its bias, fitted with a fifth-order polynomial. Node capacitances add the wire loads of the core netlist and the coils' substrate capacitance at each end, read from the coil model in the same run. The bench compares the model's S21 at 6 GHz in ngspice with the transistors' in both ranges. The table holds the figures of the model bench in the sign-off run.
+The CG, CS and follower transconductors carry linear, square and cubic terms (i = gm v + gm2 v^2 + gm3 v^3). The CG has a drain-to-source capacitance and a phase on its transconductance. The CS has its gate resistance, its gate capacitance to the source, to Y and to ground, the body effect, and the cascode, which delays the channel current on its way to Y (tau_cs, about 5 ps). Rd2 is the CS load beside Ld2. The gain switch is Rsh in series with its DC block as seen at X (about 42 ohm and 67 fF in high gain, 54 ohm and 2.0 pF in low gain at tt), with a small capacitance beside them. Each transconductor has its channel noise (4kT gamma gm) and each resistor its thermal noise.
+
+At every corner, the model bench (``python3 -m lna.model``) first finds the operating point of the transistors in both ranges. It then simulates each part alone at that point in one ac sweep of 11 points from 3.1 to 8.0 GHz, and fits the model's parameters by least squares over the band:
 
 .. list-table::
    :header-rows: 1
 
-   * - Corner
-     - Transistors, high / low gain (dB)
-     - Model, high / low gain (dB)
-     - Worse error (dB)
-   * - tt
+   * - Part
+     - Simulation
+     - Fit
+   * - Coils
+     - each coil line of lna_top.spice with the coil model, each end driven
+     - the ladder, on the series impedance in parts of its own resistance and reactance
+   * - lna_cg
+     - source and drain driven, the gate bus joined to its damped bypass
+     - six elements, linear in the four admittances
+   * - lna_cs, both ranges
+     - gate, Y and source driven, the cascode gate on the core's bypass units
+     - gate network from the gate impedance, then each element at every frequency, averaged
+   * - lna_sf
+     - gate and output driven
+     - seven elements, linear in the four admittances
+   * - lna_gsw, both states
+     - X driven
+     - series resistance and capacitance with one beside them
+   * - DC block, Cc, Cout, decoupling, ESD cells
+     - each end driven
+     - capacitance on the susceptance
+
+VBCG and VCASC are held at DC only, through 1 Mohm, so that their bypass capacitors set their AC level as in the core (the 5 pF inside lna_cg, and the core's units on VCASC, which lna_cs ties to VDD itself). With both held by ideal sources the high-gain S21 error at tt was 0.74 dB, and 0.44 dB with VCASC alone held so, against 0.29 dB now. VBCS and VBSF come from lna_bias, whose output impedance the model does not carry, so they are held by ideal sources. The square and cubic terms come from a DC sweep of each stage's output current over 60 mV either side of its bias, fitted with a fifth-order polynomial, and the CS gate's bias resistor from the slope of its gate current in the same sweep. Node capacitances add the wire loads of the core netlist and the coils' substrate capacitance at each end.
+
+The noise of each stage comes from a .noise run of the same copies, with the output held through a noiseless 1 ohm probe. The short-circuit noise current over 4kT gm, averaged over the band, is the stage's gamma. The CS probe also carries the noise of Rd2, which is taken out, and the follower's gamma includes its current source, so it is near 1.9.
+
+The bench compares the model with the transistors in both ranges: S21 at 6 GHz (row model_s21), S21 and S11 from 3.1 to 8.0 GHz in 50 points (the largest difference in dB, and for S21 also in degrees), and the high-gain noise figure at 3.1, 6.0 and 8.0 GHz from .noise runs of both, computed as the noise bench does. The table holds the figures of the model bench at each corner on this revision (``signoff sim signoff/lna.toml model --corner CORNER``). The model fitted at 6 GHz alone, on the revision before, was off at tt by 4.6 dB in the high-gain S21 over the band, 2.4 dB in the low-gain S21, 22 degrees and 6.2 dB in S11.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - S21 at 6 GHz, transistors, high / low gain (dB)
      - 17.29 / 6.90
-     - 17.71 / 6.74
-     - 0.42
-   * - ss_hot
      - 15.11 / 5.50
-     - 15.39 / 5.37
-     - 0.28
-   * - ss_cold
      - 17.68 / 8.06
-     - 18.04 / 7.91
-     - 0.36
-   * - ff_cold
      - 18.59 / 8.05
-     - 19.18 / 7.87
-     - 0.60
+   * - S21 at 6 GHz, model, high / low gain (dB)
+     - 17.34 / 6.82
+     - 15.12 / 5.36
+     - 17.70 / 7.94
+     - 18.67 / 8.03
+   * - S21 error at 6 GHz, worse range (dB, row model_s21)
+     - 0.07
+     - 0.14
+     - 0.13
+     - 0.09
+   * - S21 error over the band, high / low gain (dB)
+     - 0.29 / 0.17
+     - 0.17 / 0.27
+     - 0.27 / 0.23
+     - 0.46 / 0.08
+   * - S21 phase error over the band, both ranges (degrees)
+     - 3.4
+     - 1.8
+     - 3.0
+     - 5.4
+   * - S11 error over the band, high / low gain (dB)
+     - 0.98 / 0.15
+     - 0.88 / 0.16
+     - 1.00 / 0.16
+     - 1.18 / 0.14
+   * - Noise figure at 3.1 GHz, high gain, model / transistors (dB)
+     - 2.70 / 3.07
+     - 3.11 / 3.92
+     - 2.60 / 2.60
+     - 2.41 / 2.43
+   * - Noise figure at 6.0 GHz, high gain, model / transistors (dB)
+     - 2.94 / 3.01
+     - 3.47 / 4.01
+     - 2.91 / 2.58
+     - 2.59 / 2.29
+   * - Noise figure at 8.0 GHz, high gain, model / transistors (dB)
+     - 3.25 / 3.44
+     - 3.85 / 4.57
+     - 3.16 / 2.91
+     - 2.83 / 2.60
+   * - gamma of the CG, CS (high / low gain) and follower
+     - 0.97, 0.90 / 0.92, 1.85
+     - 0.99, 0.96 / 0.94, 1.86
+     - 0.92, 0.91 / 0.90, 1.82
+     - 0.95, 0.89 / 0.91, 1.86
+   * - IIP3 at 6 GHz, low gain (dBm)
+     - -2.67
+     - -2.67
+     - -4.93
+     - -3.01
+
+The S21 errors stay within 0.46 dB over the band at every corner, the largest at ff_cold and 8.0 GHz in high gain. The S11 error peaks at the high-gain notch near 3.5 GHz, where S11 falls to -17 dB and a small shift reads as a large error in dB. The model's noise figure is within 0.4 dB of the transistors' at tt, ss_cold and ff_cold, and 0.5 to 0.8 dB low at ss_hot. It holds no noise of the bias networks and no induced gate noise.
+
+Using the model
+~~~~~~~~~~~~~~~
+
+``make model`` compiles models/lna.va with OpenVAF into build/lna.osdi, which ngspice loads with ``pre_osdi build/lna.osdi`` in its control section. ``make views`` runs the model bench at each corner and writes build/views/lna_model_RANGE_CORNER.inc (RANGE hg or lg) beside the Touchstone files. Each include sets the parameters lna_c_block and lna_c_pad and holds one ``.model lna_RANGE lna_model`` card with every fitted value. The model has three pins (rfin, rfout and vss), and rfin is M1's source, so the DC block and the pad capacitance must be placed between the port and rfin. For example:
+
+.. code-block:: none
+
+   .include build/views/lna_model_hg_tt.inc
+   vport1 pad 0 dc 0 ac 1 portnum 1 z0 50
+   cpad pad 0 {lna_c_pad}
+   cblock pad rfin {lna_c_block}
+   nlna rfin rfout 0 lna_hg
+
+models/lna_model_example.sp is a whole deck, which sweeps the S-parameters from 3.1 to 8.0 GHz and writes lna_model_example.s2p (``ngspice -b models/lna_model_example.sp`` from the repository's root, after ``make model`` and ``make views``). Every run of the model bench also leaves the fitted values in its run folder, as model_hg.txt and model_lg.txt and as the includes model_hg.inc and model_lg.inc. The defaults in models/lna.va are placeholders and are not a fit of any corner. The model is fitted from 3.1 to 8.0 GHz only, and its supply feed is the bench's package, so r_supply and l_supply should be set to the board's own feed.
 
 Plots
 -----
@@ -664,4 +754,4 @@ The other leaves are in layout_lna_cg.png, layout_lna_cs.png, layout_lna_sf.png 
 Views
 -----
 
-``make views`` writes Touchstone files of both ranges at each corner from the extracted core, referred to 50 ohm with 30 fF of pad capacitance at each port and the IP's own DC block at RFIN. build/views/lna_RANGE_CORNER.s2p (RANGE hg or lg) runs from 0.1 to 100 GHz in 1000 points, and lna_RANGE_fine_CORNER.s2p from 3.1 to 8.3 GHz in 20 MHz steps. The target then runs ``python3 -m lna.views build/views``, which reads the fine sweeps of every corner and writes group_delay.txt. It holds the group delay of each range at the centres of channels 2, 5 and 9 at each corner, the delay step (low gain less high gain), and the spread of each row over the corners. It fails if a corner's file is missing or garbled. On this revision the centre delays spread by 8 to 22 ps over the corners and the delay step by 10 to 30 ps. The files are not committed.
+``make views`` writes Touchstone files of both ranges at each corner from the extracted core, referred to 50 ohm with 30 fF of pad capacitance at each port and the IP's own DC block at RFIN. build/views/lna_RANGE_CORNER.s2p (RANGE hg or lg) runs from 0.1 to 100 GHz in 1000 points, and lna_RANGE_fine_CORNER.s2p from 3.1 to 8.3 GHz in 20 MHz steps. Beside them it writes the noise figures of the noise bench at each corner (lna_nf_CORNER.txt) and the fitted model of each range and corner, build/views/lna_model_RANGE_CORNER.inc (section Using the model). The target then runs ``python3 -m lna.views build/views``, which reads the fine sweeps of every corner and writes group_delay.txt. It holds the group delay of each range at the centres of channels 2, 5 and 9 at each corner, the delay step (low gain less high gain), and the spread of each row over the corners. It fails if a corner's file is missing or garbled. The files are not committed.

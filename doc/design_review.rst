@@ -155,8 +155,8 @@ The signed-off drawn core was read as netlists, schematics, layout scripts and r
    * - 23
      - The model holds at 6 GHz only. Over the band its S21 was off by up to 0.77 dB and its phase by up to 19 degrees.
      - medium
-     - Open. The locked 6 GHz error is 0.34 to 0.78 dB on this revision. The band error was not measured again.
-     - model bench, row model_s21
+     - The bench fits the model over 3.1 to 8.0 GHz (datasheet, section The model). On this revision its S21 agrees with the transistors within 0.46 dB and 5.4 degrees over the band at every corner, and within 0.14 dB at 6 GHz.
+     - model bench, figures s21_band_error_db and s21_phase_error_deg, row model_s21
 
 Review of the retuned interstage
 --------------------------------
@@ -205,8 +205,8 @@ The revision with both tanks at one centre, coils with a drawn coil's DC resista
    * - 30
      - The model drifts from the transistors away from 6 GHz. Over 3.1 to 8.0 GHz its high-gain S21 was off by up to 6.2 dB and its S11 by up to 9.8 dB at tt, and the low-gain S21 by up to 3.0 dB, against 0.57 dB at 6 GHz.
      - medium
-     - Open. The model is still fitted at 6 GHz. On this revision it agrees with the transistors within 0.60 dB at 6 GHz over the corners.
-     - the model bench's band error, not built yet
+     - The coils follow the coil model's skin ladder, the supply and the CG and cascode gates' bypasses are in the fit, and every part is fitted over the band. On this revision the S21 error over the band is at most 0.46 dB in either range and the S11 error at most 1.2 dB, at the high-gain notch near 3.5 GHz.
+     - model bench, figures s21_band_error_db and s11_band_error_db
    * - 31
      - The high-gain response is not flat. At tt S21 ran from 16.9 to 23.4 dB over the band and varied by 3.45 dB within UWB channel 1.
      - medium

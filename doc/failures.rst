@@ -181,7 +181,7 @@ The high-gain S21 peaks near 3.3 GHz, at the lower split peak, and dips near 5 G
 Planted CS load fault no longer caught
 --------------------------------------
 
-The planted fault cs_load_length draws Rd2 1.6 um long in place of 1.2 um, in the schematic and the layout alike. On the revision before the coils were drawn it took the model's low-gain IIP3 at tt to -5.31 dBm, under the -5 dBm limit. With Ls2 at 0.352 nH the low-gain S21 at 6 GHz is about 0.4 dB lower, the IIP3 at tt is -3.07 dBm, and the fault takes it to -4.83 dBm, which meets the limit (faults of the clean-clone sign-off run). The patch stays as it is and the miss is listed in signoff/pending, so the LNA's sign-off ends OPEN.
+The planted fault cs_load_length draws Rd2 1.6 um long in place of 1.2 um, in the schematic and the layout alike. On the revision before the coils were drawn it took the model's low-gain IIP3 at tt to -5.31 dBm, under the -5 dBm limit. With Ls2 at 0.352 nH the low-gain S21 at 6 GHz is about 0.4 dB lower, the IIP3 at tt was -3.07 dBm, and the fault took it to -4.83 dBm, which meets the limit (faults of the clean-clone sign-off run). The model fitted over the band reads -2.67 dBm, and -4.70 dBm with the fault (model bench at tt on a patched copy). The patch stays as it is and the miss is listed in signoff/pending, so the LNA's sign-off ends OPEN.
 
 Corner parameters in the command benches
 ----------------------------------------

@@ -28,8 +28,8 @@ The datasheet, doc/datasheet.rst, states every figure with its source, the plots
 | \|delta\| maximum, 0.1 to 30 GHz, high / low gain | below 1 | 0.980 / 0.980 | 0.973 / 0.973 | 0.978 / 0.978 | 0.986 / 0.986 | met |
 | Supply power, high gain (mW) | at most 17 at tt | 14.4 | 11.7 | 11.4 | 17.2 | met (tt only) |
 | Transient gain at 6 GHz after PD release (dB) | at least 10 | 17.3 | 15.1 | 17.6 | 18.6 | met |
-| IIP3 at 6 GHz, low gain, model (dBm) | at least -5 at tt | -3.1 | -3.1 | -5.2 | -3.3 | met (tt only) |
-| Model against transistors, S21 at 6 GHz (dB) | at most 1 | 0.42 | 0.28 | 0.36 | 0.60 | met |
+| IIP3 at 6 GHz, low gain, model (dBm) | at least -5 at tt | -2.7 | -2.7 | -4.9 | -3.0 | met (tt only) |
+| Model against transistors, S21 at 6 GHz (dB) | at most 1 | 0.07 | 0.14 | 0.13 | 0.09 | met |
 | IREF pin voltage (V) | at most 0.85 | 0.43 | 0.47 | 0.48 | 0.40 | met |
 | Smallest vds less vdsat, conducting MOS (mV) | at least 50 | 119 | 79 | 82 | 126 | met |
 | Tank ratio, CG over series (interstage cut at Cc) | 0.95 to 1.05 | 0.984 | 0.971 | 0.994 | 0.997 | met |
@@ -76,7 +76,7 @@ Other figures of the same run:
 
 The low-gain range is narrow-band. Its S21 peaks near 5.5 GHz, where the step row at 6 GHz holds, and the step grows to 17 to 21 dB at the band edges, because the shunt at X pulls the CG tank's resistance under the CS input resistance and the two conjugate-match peaks merge. The supply power of 17.2 mW at ff_cold is at 1.32 V, and the limit applies at 1.2 V and tt.
 
-The IIP3 row is judged on the Verilog-A model (models/lna.va), whose parameters the model bench fits at each corner from simulations of the extracted blocks. Its two-tone at tt reads -3.1 dBm, and the same two-tone on the extracted transistors (`make two-tone`) reads -2.5 dBm. The limit applies at tt only, and the model reads -5.2 dBm at ss_cold.
+The IIP3 row is judged on the Verilog-A model (models/lna.va), whose parameters the model bench fits at each corner from simulations of the extracted blocks. Its two-tone at tt reads -2.7 dBm, and the same two-tone on the extracted transistors (`make two-tone`) reads -2.5 dBm. The limit applies at tt only, and the model reads -4.9 dBm at ss_cold. The bench fits the model over 3.1 to 8.0 GHz, and at every corner its S21 stays within 0.46 dB of the transistors' over the band in both ranges (datasheet, section The model).
 
 ### Coils, input and gate damping
 
@@ -127,7 +127,7 @@ Runs recorded outside CI, in Crossings and mismatch and in the design review:
 
 For users and the datasheet:
 
-    make views         # Touchstone files of both ranges at each corner and group_delay.txt, in build/views
+    make views         # Touchstone files, noise figures and the fitted model of both ranges at each corner, and group_delay.txt, in build/views
     make plots         # datasheet plots in doc/, from the last sign-off run
 
 ## Planted faults
@@ -137,7 +137,7 @@ Each fault is a patch that the sign-off applies to a copy of the project, and th
 | Patch | Slip | Caught by |
 |---|---|---|
 | tests/faults/gsw_on_pd.patch | the gain switch wired to PD at the core level | spec:gain_step in signoff/lna.toml (a step of 3.5 to 3.7 dB) |
-| tests/faults/cs_load_length.patch | RD2 drawn 1.6 um long in the schematic and the layout alike | not caught on this revision, and listed in signoff/pending. It moves the model's low-gain IIP3 at tt from -3.07 to -4.83 dBm, which still meets spec:iip3_lg's -5 dBm since the interstage was retuned on the drawn coils (-5.31 dBm on the revision before). |
+| tests/faults/cs_load_length.patch | RD2 drawn 1.6 um long in the schematic and the layout alike | not caught on this revision, and listed in signoff/pending. It moves the model's low-gain IIP3 at tt from -2.67 to -4.70 dBm, which still meets spec:iip3_lg's -5 dBm since the interstage was retuned on the drawn coils (-5.31 dBm on the revision before). |
 | tests/faults/gsw_gate_via.patch | a missing via on the switch gate | lvs in signoff/lna_gsw.toml |
 | tests/faults/cg_gate_damping.patch | the bypass and the bias feed swapped at the two ends of the CG gate resistor, in the schematic and the layout alike, which leaves the gate loop undamped | spec:mu_hg_gate in signoff/lna.toml (mu -1.16 at 46.9 GHz at tt, -1.15 at ss_cold and -1.18 at ff_cold in the faults of the sign-off run; at ss_hot it stays at 1.006). The kick bench is not run on it, because the oscillating core forces ngspice into small steps for many minutes a corner. |
 
@@ -166,7 +166,7 @@ The flow uses what this machine provides: ngspice 45, OpenVAF, xschem, Magic, KL
 | xschem/ | Leaf schematics and symbols, drawn by hand |
 | layout/ | One Magic Tcl script a leaf, lna_coil.tcl (one coil, drawn from its line in lna_top.spice), lib.tcl with the shared via and label procedures, res_markers.py (adds the resistor markers that Magic's GDS lacks) and render.py (layout pictures) |
 | netlist/ | lna_core.spice (leaves, DC block, coupling and bypass capacitors, wire loads and the CG gate wiring between leaves) and lna_top.spice (core and the five coils) |
-| models/ | coils.lib, the lumped coil model (inductance, DC resistance and substrate capacitance of the drawn spiral, Q of 10 at 6 GHz and 27 C), and lna.va, the Verilog-A model of the whole IP |
+| models/ | coils.lib, the lumped coil model (inductance, DC resistance and substrate capacitance of the drawn spiral, Q of 10 at 6 GHz and 27 C), lna.va, the Verilog-A model of the whole IP, and lna_model_example.sp, a deck that sweeps the model's S-parameters |
 | benches/ | sp, noise, power, function, kick and open_pins benches, and block benches in benches/blocks/ |
 | lna/ | Python measurement code: S21, S11, S22, S12, gain step, group delay, K, delta, mu, band edges, ripple, S11 behind a bond wire, noise figure, the interstage tanks, saturation margins, the model fit, the two-tone products and the group delay over the corners (views.py) |
 | signoff/ | The sign-off configuration of the LNA and of each drawn leaf, the copy of the locked limits, and the pending list |
