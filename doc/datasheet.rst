@@ -697,7 +697,7 @@ Using the model
    cblock pad rfin {lna_c_block}
    nlna rfin rfout 0 lna_hg
 
-models/lna_model_example.sp is a whole deck, which sweeps the S-parameters from 3.1 to 8.0 GHz and writes lna_model_example.s2p (``ngspice -b models/lna_model_example.sp`` from the repository's root, after ``make model`` and ``make views``). Every run of the model bench also leaves the fitted values in its run folder, as model_hg.txt and model_lg.txt and as the includes model_hg.inc and model_lg.inc. The defaults in models/lna.va are placeholders and are not a fit of any corner. The model is fitted from 3.1 to 8.0 GHz only, and its supply feed is the bench's package, so r_supply and l_supply should be set to the board's own feed.
+models/lna_model_example.sp is a whole deck, which sweeps the S-parameters from 3.1 to 8.0 GHz and writes build/lna_model_example.s2p (``ngspice -b models/lna_model_example.sp`` from the repository's root, after ``make model`` and ``make views``). Every run of the model bench also leaves the fitted values in its run folder, as model_hg.txt and model_lg.txt and as the includes model_hg.inc and model_lg.inc. The defaults in models/lna.va are placeholders and are not a fit of any corner. The model is fitted from 3.1 to 8.0 GHz only, and its supply feed is the bench's package, so r_supply and l_supply should be set to the board's own feed.
 
 Plots
 -----

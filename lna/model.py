@@ -948,8 +948,8 @@ def cs_fit(y, omega, r_gb):
         "c_s2_block": source.imag / omega}.items()}
 
 
-# Admittances of the CG (gate at AC ground) and the follower (drain at AC ground),
-# each a sum of its elements: (name, capacitive, sign)
+# Admittances of the CG (gate on its bypass) and the follower (drain held), each a
+# sum of its elements, given as name, capacitive and sign
 CG_ENTRIES = {
     "ss": (("gm", False, 1), ("cm", True, 1), ("gds", False, 1), ("cds", True, 1), ("cs", True, 1)),
     "sd": (("gds", False, -1), ("cds", True, -1)),
@@ -1002,7 +1002,7 @@ def fit(values, directory, op, coils, loads, protection):
             common[f"l{rung}_{key}"] = ladder[f"l{rung}"]
             common[f"f{rung}_{key}"] = ladder[f"f{rung}"]
 
-    # CG, gate at AC ground
+    # CG, gate on its bypass
     cg = block_fit(values, "cg", CG_ENTRIES)
     common.update({"gm_cg": cg["gm"], "cm_cg": cg["cm"], "gds_cg": cg["gds"], "cds_cg": cg["cds"]})
     gm_dc, gm2, gm3 = cubic_fit(directory / "cg_sweep.txt", hg["s1"], -1.0)
@@ -1023,7 +1023,7 @@ def fit(values, directory, op, coils, loads, protection):
         report[f"gm_cs_{label}_ms"] = 1e3 * ranges[label]["gm_cs"]
         report[f"gm_cs_{label}_dc_ms"] = 1e3 * gm_dc
 
-    # follower, drain at AC ground
+    # follower, drain held
     sf = block_fit(values, "sf", SF_ENTRIES)
     common.update({"cgs_sf": sf["cgs"], "gin_sf": max(sf["gin"], 0.0), "gm_sf": sf["gm"], "cm_sf": sf["cm"],
                    "go_sf": sf["go"]})

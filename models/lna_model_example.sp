@@ -22,6 +22,6 @@ vport2 rfout 0 dc 0 ac 0 portnum 2 z0 50
 pre_osdi build/lna.osdi
 sp lin 50 3.1e9 8.0e9
 let Rbase = 50
-wrs2p lna_model_example.s2p
+wrs2p build/lna_model_example.s2p
 .endc
 .end

@@ -1,5 +1,4 @@
 import math
-import shutil
 import subprocess
 
 import numpy as np
@@ -271,10 +270,11 @@ def test_example_deck(tmp_path):
     deck = deck.replace("build/views/lna_model_hg_tt.inc", str(CASES / "model_hg_tt.inc"))
     deck = deck.replace("pre_osdi build/lna.osdi", f"pre_osdi {model.OSDI}")
     (tmp_path / "example.sp").write_text(deck)
+    (tmp_path / "build").mkdir()
     result = subprocess.run(["ngspice", "-b", "example.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=60)
     assert result.returncode == 0, result.stdout + result.stderr
-    frequencies, s = read_s2p(tmp_path / "lna_model_example.s2p")
+    frequencies, s = read_s2p(tmp_path / "build" / "lna_model_example.s2p")
     assert frequencies[0] == pytest.approx(3.1e9) and frequencies[-1] == pytest.approx(8.0e9)
     for frequency, level in EXAMPLE_S21_DB.items():
         index = int(np.argmin(np.abs(frequencies - frequency)))
@@ -285,7 +285,7 @@ def test_example_deck_without_parameters_fails(tmp_path):
     deck = EXAMPLE.read_text().replace("build/views/lna_model_hg_tt.inc", str(tmp_path / "absent.inc"))
     deck = deck.replace("pre_osdi build/lna.osdi", f"pre_osdi {model.OSDI}")
     (tmp_path / "example.sp").write_text(deck)
+    (tmp_path / "build").mkdir()
     result = subprocess.run(["ngspice", "-b", "example.sp"], cwd=tmp_path, capture_output=True, text=True,
                             timeout=60)
-    assert result.returncode != 0 or not (tmp_path / "lna_model_example.s2p").exists()
-    shutil.rmtree(tmp_path, ignore_errors=True)
+    assert result.returncode != 0 or not (tmp_path / "build" / "lna_model_example.s2p").exists()
