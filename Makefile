@@ -12,7 +12,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all netlists layout layout-png model test check signoff sp grounded-antenna kick-wiring open-pins crossings mismatch two-tone views plots clean
+.PHONY: all netlists layout layout-png model test check signoff sp grounded-antenna kick-wiring open-pins crossings mismatch two-tone compression views plots clean
 all: netlists layout model
 
 netlists: $(NETLISTS)
@@ -108,6 +108,10 @@ plots:
 # recorded outside CI: the model's two-tone on the extracted transistors, tt, low gain
 two-tone: netlists layout
 	signoff sim signoff/lna.toml two_tone --corner tt
+
+# recorded outside CI: compression of both ranges and the high-gain two-tone on the extracted transistors, tt
+compression: netlists layout
+	signoff sim signoff/lna.toml compression --corner tt
 
 # Touchstone files, noise figures and the fitted model of both ranges at each
 # corner, for system simulations (models/lna_model_example.sp loads one model),

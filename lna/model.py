@@ -10,7 +10,7 @@ from pathlib import Path
 import numpy as np
 import scipy.optimize
 
-from . import cli, twotone
+from . import cli, compression, twotone
 from .spice import run_ngspice
 from .readers import read_noise
 from .rf import (BAND_HIGH_HZ, BAND_LOW_HZ, BOLTZMANN, FREQUENCY_TOLERANCE_HZ, STEP_FREQUENCY_HZ,
@@ -1255,6 +1255,7 @@ def measure(directory, header, netlist):
     lines += noise_figures(transistor_noise, model_noise(directory, parameters, port_parts))
     lines += model_two_tone(directory, parameters, port_parts)
     lines += [cli.figure(key, value) for key, value in report.items() if math.isfinite(value)]
+    lines += compression.model_figures(directory, parameters, port_parts)
     return lines
 
 
