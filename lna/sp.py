@@ -44,6 +44,13 @@ def channel_figures(fine):
                       cli.figure(f"gd_{label}_ch{number}_var_ps", ripple(freq, delay[label], low, high))]
         lines.append(cli.figure(f"gd_step_ch{number}_ps", centre_delay["lg"] - centre_delay["hg"]))
 
+        # Match and isolation, worst within the channel
+        for label in RANGES:
+            s = fine[label][1]
+            for name, row, column in (("s11", 0, 0), ("s22", 1, 1), ("s12", 0, 1)):
+                worst_db = worst(freq, db20(s[:, row, column]), "max", low, high)[0]
+                lines.append(cli.figure(f"{name}_{label}_ch{number}_max_db", worst_db))
+
     # Band figures of both ranges
     for label in RANGES:
         s = fine[label][1]

@@ -283,6 +283,12 @@ EXPECTED = {
     "s22_lg_max_db": -20.0,
     "s12_hg_max_db": -40.0,
     "s12_lg_max_db": -40.0,
+
+    # The high-gain fine file is matched at the input, so its S11 has no finite
+    # level, and the low-gain one is a 100 ohm device (|S11| = 1/3)
+    **{f"{name}_{label}_ch{number}_max_db": value
+       for label, s11 in (("hg", float("-inf")), ("lg", -9.5424)) for number in (2, 5, 9)
+       for name, value in (("s11", s11), ("s22", -20.0), ("s12", -40.0))},
 }
 
 
@@ -584,10 +590,14 @@ CENTRES_GHZ = {2: 3.9936, 5: 6.4896, 9: 7.9872}
 LINES = {
     "hg": {"gain": lambda ghz: 15 + (ghz - 6), "delay": lambda ghz: 250 + 10 * (ghz - 6),
            "delay_var": 4.992, "band_min": 221.0, "band_max": 270.0,
-           "s22_max": db20(0.1 + 0.04 * 4.9), "s12_max": db20(0.02)},
+           "s22_max": db20(0.1 + 0.04 * 4.9), "s12_max": db20(0.02),
+           "s22_at": lambda ghz: 0.1 + 0.04 * (ghz - 3.1), "s22_edge": "high",
+           "s12_at": lambda ghz: 0.02 - 0.002 * (ghz - 3.1), "s12_edge": "low"},
     "lg": {"gain": lambda ghz: 5.0, "delay": lambda ghz: 400 - 20 * (ghz - 6),
            "delay_var": 9.984, "band_min": 360.0, "band_max": 458.0,
-           "s22_max": db20(0.3), "s12_max": db20(0.005 + 0.001 * 4.9)},
+           "s22_max": db20(0.3), "s12_max": db20(0.005 + 0.001 * 4.9),
+           "s22_at": lambda ghz: 0.3 - 0.04 * (ghz - 3.1), "s22_edge": "low",
+           "s12_at": lambda ghz: 0.005 + 0.001 * (ghz - 3.1), "s12_edge": "high"},
 }
 
 
@@ -614,6 +624,15 @@ def test_sp_command_channel_views(cases, run_module, figures, tmp_path, high, lo
         assert printed[f"step_ch{number}_spread_db"] == pytest.approx(0.4992, abs=1e-4)
         delay_step = files["lg"]["delay"](ghz) - files["hg"]["delay"](ghz)
         assert printed[f"gd_step_ch{number}_ps"] == pytest.approx(delay_step, abs=1e-4)
+
+        # |S22| and |S12| are linear in frequency, so each worst sits at a channel edge
+        low, high = ghz - 0.2496, ghz + 0.2496
+        for label, line_file in files.items():
+            assert printed[f"s11_{label}_ch{number}_max_db"] == pytest.approx(-20.0, abs=1e-4)
+            for name in ("s22", "s12"):
+                edge = line_file[f"{name}_edge"]
+                value = db20(line_file[f"{name}_at"](low if edge == "low" else high))
+                assert printed[f"{name}_{label}_ch{number}_max_db"] == pytest.approx(value, abs=1e-4), name
 
     for label, line_file in files.items():
         assert printed[f"gd_{label}_band_min_ps"] == pytest.approx(line_file["band_min"], abs=1e-4)
