@@ -6,7 +6,7 @@ The locked corners pair slow transistors with a low supply and wcs passives, and
 Crossings
 ---------
 
-Command: ``make crossings``, which runs ``signoff run crossings/lna_crossings.toml``. The configuration sits outside signoff/, so CI never runs it. It took 214 s wall on 8 cores and 23 CPU-minutes. Besides the four process crossings, it runs the whole LNA at tt and ss_hot with every coil's DC resistance halved and doubled (the corner parameter coil_rdc_scale of models/coils.lib, the skin ladder left as sized for the nominal coil), and with every coil's substrate capacitance 1.3 times its drawn figure (coil_cap_scale), for the substrate loss and the field between the turns that the extraction leaves out.
+Command: ``make crossings``, which runs ``signoff run crossings/lna_crossings.toml``. The configuration sits outside signoff/, so CI never runs it. It took 298 s wall on 8 cores, with two long transistor runs on the machine beside it, and 19 CPU-minutes. Besides the four process crossings, it runs the whole LNA at tt and ss_hot with every coil's DC resistance halved and doubled (the corner parameter coil_rdc_scale of models/coils.lib, the skin ladder left as sized for the nominal coil), and with every coil's substrate capacitance 1.3 times its drawn figure (coil_cap_scale), for the substrate loss and the field between the turns that the extraction leaves out.
 
 .. list-table::
    :header-rows: 1
@@ -50,34 +50,34 @@ The LNA's rows use its sp, noise and headroom benches. The block rows are those 
      - ff_wcs
    * - S21 minimum, high gain (dB)
      - at least 10
-     - 16.33
-     - 14.32
-     - 12.84
-     - 19.24
+     - 16.34
+     - 14.31
+     - 12.77
+     - 19.18
    * - S11 maximum, high / low gain (dB)
      - at most -7
-     - -9.98 / -9.08
-     - -10.71 / -9.44
-     - -11.37 / -9.78
-     - -8.79 / -8.20
+     - -9.97 / -9.77
+     - -10.70 / -10.43
+     - -11.36 / -11.05
+     - -8.78 / -8.58
    * - Gain step at 6 GHz (dB)
      - 8 to 12
-     - 9.68
-     - 10.13
-     - 9.77
-     - 10.42
+     - 9.14
+     - 8.74
+     - 8.93
+     - 8.89
    * - Noise figure maximum (dB)
      - at most 5.0
-     - 2.91
+     - 2.93
      - 4.27
-     - 4.58
-     - 2.61
+     - 4.59
+     - 2.63
    * - Rollett K minimum, high / low gain
      - above 1
-     - 6.2 / 83
-     - 7.8 / 77
-     - 9.3 / 81
-     - 4.6 / 78
+     - 6.5 / 58
+     - 8.1 / 59
+     - 9.6 / 76
+     - 4.9 / 39
    * - \|delta\| maximum, high / low gain
      - below 1
      - 0.982 / 0.982
@@ -86,7 +86,7 @@ The LNA's rows use its sp, noise and headroom benches. The block rows are those 
      - 0.979 / 0.979
    * - Smallest vds less vdsat (mV)
      - at least 50
-     - 81.4
+     - 81.7
      - 87.9
      - 67.7
      - 170.5
@@ -110,10 +110,10 @@ The LNA's rows use its sp, noise and headroom benches. The block rows are those 
      - -4.72
    * - lna_gsw: switch on-resistance (ohm)
      - at most 30
-     - 17.84
-     - 18.62
-     - 20.72
-     - 12.23
+     - 21.07
+     - 21.91
+     - 24.88
+     - 14.23
    * - lna_bias: CG current (mA)
      - 3.85 to 4.75
      - 3.94
@@ -145,44 +145,44 @@ Every coil's DC resistance halved and doubled, and every coil's substrate capaci
      - ss_hot, C x 1.3
    * - S21 minimum, high gain (dB)
      - at least 10
-     - 17.30
-     - 14.79
-     - 14.98
+     - 17.20
+     - 14.81
+     - 15.30
      - 14.58
-     - 11.66
-     - 12.08
+     - 11.79
+     - 12.51
    * - S11 maximum, high / low gain (dB)
      - at most -7
-     - -9.40 / -8.64
-     - -11.01 / -9.52
-     - -9.85 / -8.73
-     - -10.81 / -9.69
-     - -12.01 / -10.42
-     - -10.52 / -9.61
+     - -9.39 / -9.18
+     - -11.00 / -10.70
+     - -9.85 / -9.62
+     - -10.80 / -10.57
+     - -12.62 / -12.22
+     - -11.28 / -11.00
    * - Gain step at 6 GHz (dB)
      - 8 to 12
-     - 10.17
-     - 10.78
-     - 10.76
-     - 9.38
-     - 10.00
-     - 9.96
+     - 9.12
+     - 9.10
+     - 9.29
+     - 8.77
+     - 8.72
+     - 8.94
    * - Noise figure maximum (dB)
      - at most 5.0
-     - 3.21
-     - 3.89
-     - 3.69
+     - 3.24
+     - 3.87
+     - 3.66
      - 4.26
-     - 5.19 (missed)
-     - 4.91
+     - 5.12 (missed)
+     - 4.82
    * - Rollett K minimum, high / low gain
      - above 1
-     - 4.2 / 66
-     - 11.8 / 95
-     - 6.0 / 74
-     - 7.1 / 94
-     - 21.7 / 153
-     - 10.6 / 111
+     - 4.4 / 43
+     - 12.0 / 79
+     - 6.2 / 53
+     - 7.5 / 61
+     - 22.2 / 122
+     - 11.1 / 78
    * - \|delta\| maximum, high / low gain
      - below 1
      - 0.986 / 0.986
@@ -196,14 +196,14 @@ Every coil's DC resistance halved and doubled, and every coil's substrate capaci
      - 119.3
      - 119.4
      - 119.3
-     - 78.9
-     - 79.8
+     - 78.8
+     - 79.7
      - 79.2
    * - Supply power (mW)
      - at most 17 at tt
-     - 14.83
-     - 13.60
-     - 14.35
+     - 14.97
+     - 13.74
+     - 14.49
      -
      -
      -
@@ -216,7 +216,7 @@ Every coil's DC resistance halved and doubled, and every coil's substrate capaci
      -
      -
 
-Every locked row holds with the coils' capacitance at 1.3 times the drawn figure, the noise figure at ss_hot within 0.09 dB of its limit. With every DC resistance doubled the noise figure at ss_hot misses, at 5.19 dB against 5.0 dB at 8 GHz, and the miss is listed in signoff/pending. The compact coils have 6 to 8 ohm at DC, so doubling it adds more loss than it did for the 8 um coils of the revision before (4.70 dB there), and takes Lg2's Q at 6 GHz to about 7.2. Two mends were tried at that corner alone. Lg2 drawn 4 um wide gave 5.25 dB, and Lg2 and Ld1 both 4 um wide 5.28 dB, because their capacitance moves the tanks down and costs gain at 8 GHz, where the noise figure peaks. The CG bias copies no coil drop, so M1's current follows the coils' DC resistance, from 4.66 to 3.75 mA at tt against 4.30 mA nominal.
+Every locked row holds with the coils' capacitance at 1.3 times the drawn figure, the noise figure at ss_hot within 0.18 dB of its limit. With every DC resistance doubled the noise figure at ss_hot misses, at 5.12 dB against 5.0 dB at 8 GHz, and the miss is listed in signoff/pending. It read 5.19 dB on the revision before the gain step was reworked, where the open switch still left a loss at X. The compact coils have 6 to 8 ohm at DC, so doubling it adds more loss than it did for the 8 um coils of the revision before (4.70 dB there), and takes Lg2's Q at 6 GHz to about 7.2. Two mends were tried at that corner alone. Lg2 drawn 4 um wide gave 5.25 dB, and Lg2 and Ld1 both 4 um wide 5.28 dB, because their capacitance moves the tanks down and costs gain at 8 GHz, where the noise figure peaks. The CG bias copies no coil drop, so M1's current follows the coils' DC resistance, from 4.66 to 3.75 mA at tt against 4.30 mA nominal.
 
 On the revision before, the headroom rows of these corners ran on the nominal coils, because the headroom bench included the corner's header ahead of the coil model's own defaults (design failure notes, section Corner parameters in the command benches). They now take the corner's coils.
 
@@ -233,32 +233,32 @@ Command: ``make mismatch``, which runs ``signoff sim signoff/lna.toml sp --corne
      - Range over 100 samples
      - Sigma
    * - S21 minimum, 3.1 to 8.0 GHz, high gain (dB)
-     - 16.42
-     - 15.80 to 16.97
-     - 0.21
+     - 16.37
+     - 15.80 to 16.82
+     - 0.18
    * - Gain step at 6 GHz (dB)
-     - 10.39
-     - 9.99 to 10.86
-     - 0.18
+     - 9.12
+     - 8.49 to 9.79
+     - 0.26
    * - S11 maximum, high gain (dB)
-     - -9.97
-     - -10.89 to -9.32
-     - 0.28
+     - -9.96
+     - -10.71 to -9.23
+     - 0.31
    * - S11 maximum, low gain (dB)
-     - -8.97
-     - -9.55 to -8.53
-     - 0.18
+     - -9.72
+     - -10.43 to -9.03
+     - 0.30
    * - Low-gain S21 at 6 GHz (dB)
-     - 6.90
-     - 5.79 to 7.86
-     - 0.40
+     - 7.99
+     - 6.72 to 8.94
+     - 0.42
    * - Rollett K minimum, 0.1 to 30 GHz, high gain
-     - 6.30
-     - 5.69 to 6.98
-     - 0.24
+     - 6.50
+     - 6.02 to 7.14
+     - 0.20
    * - High-gain ripple over the band (dB)
-     - 5.15
-     - 4.99 to 5.25
+     - 5.08
+     - 4.95 to 5.25
      - 0.06
 
-Every sample meets the specification's rows. The stretch S11 of -10 dB, which is judged at nominal, is missed at nominal in both ranges. Some samples reach it in high gain and none in low gain.
+Every sample meets the specification's rows. The stretch S11 of -10 dB, which is judged at nominal, is missed at nominal in both ranges. Some samples reach it in both ranges. The gain step's spread is wider than on the revision before (sigma 0.26 against 0.18 dB), because the CS mirror now carries most of the step and its replica's mismatch moves the low-gain current, and its lowest sample keeps 0.49 dB to the 8 dB limit at tt.

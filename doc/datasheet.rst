@@ -72,7 +72,7 @@ Operating conditions
    * - Source and load
      - 50 ohm at RFIN and RFOUT, the source DC-coupled or DC-grounded. The match is made for a port at RFIN with no bond wire (section Bond wire).
    * - Wake-up after PD is released
-     - CG current within 5 % after 126 ns and CS current after 256 ns at tt, at most 314 ns (ss_cold)
+     - CG current within 5 % after 140 ns and CS current after 267 ns at tt, at most 356 ns (ss_cold)
    * - Supply current in power-down
      - 6.2 to 8.2 uA with the reference off. PD ties IREF to VSS, so the system must turn the 100 uA reference off with PD. A reference left on keeps its 100 uA flowing into IREF.
 
@@ -96,37 +96,43 @@ Unless a row says otherwise, every figure below is taken from the extracted layo
      - at least 10
      - 16.4
      - 13.6, ss_hot
-     - 16.24 to 16.97 (10 samples)
+     - 16.02 to 16.71 (10 samples)
      - extracted
    * - S11 maximum over the band, high gain (dB)
      - at most -7
-     - -9.97
-     - -8.80, ff_cold
-     - -10.34 to -9.49 (10 samples)
+     - -9.96
+     - -8.79, ff_cold
+     - -10.29 to -9.74 (10 samples)
      - extracted
    * - S11 maximum over the band, low gain (dB)
      - at most -7
-     - -8.97
-     - -8.09, ff_cold
-     - -9.22 to -8.66 (10 samples)
+     - -9.72
+     - -8.57, ff_cold
+     - -10.04 to -9.50 (10 samples)
      - extracted
    * - Gain step at 6 GHz (dB)
      - 8 to 12
-     - 10.39
-     - 9.61, ss_hot
-     - 10.10 to 10.70 (10 samples)
+     - 9.12
+     - 8.76, ss_hot
+     - 8.65 to 9.56 (10 samples)
+     - extracted
+   * - Gain step at the centres of UWB channels 2 / 5 / 9 (dB)
+     - 8 to 12
+     - 8.80 / 9.76 / 10.81
+     - 8.39 / 9.37 (ss_hot) / 11.23 (ff_cold)
+     - not run
      - extracted
    * - Noise figure maximum, 3.1 to 8.0 GHz, high gain (dB)
      - at most 5.0
-     - 3.44
-     - 4.57, ss_hot
+     - 3.45
+     - 4.55, ss_hot
      - not run
      - extracted
    * - Rollett K minimum, 0.1 to 30 GHz, high / low gain
      - above 1
-     - 6.3 / 74
-     - 3.9 / 53, ff_cold
-     - 5.69 to 6.52 / 67.6 to 77.5 (10 samples)
+     - 6.5 / 54
+     - 4.0 / 39, ff_cold
+     - 6.16 to 6.87 / 47.7 to 60.6 (10 samples)
      - extracted
    * - \|delta\| maximum, 0.1 to 30 GHz, high / low gain
      - below 1
@@ -136,26 +142,32 @@ Unless a row says otherwise, every figure below is taken from the extracted layo
      - extracted
    * - Supply power, high gain (mW)
      - at most 17 at tt
-     - 14.4
-     - 17.2 at ff_cold and 1.32 V, outside the limit's condition
+     - 14.5
+     - 17.4 at ff_cold and 1.32 V, outside the limit's condition
      - not run
      - extracted
    * - IIP3 at 6 GHz, low gain (dBm)
      - at least -5 at tt
-     - -2.7
-     - -4.9, ss_cold, outside the limit's condition
+     - -3.2
+     - -2.1 to -2.6 at the other corners, outside the limit's condition
      - not run
      - model
    * - Model against transistors, S21 at 6 GHz, worse range (dB)
      - at most 1
-     - 0.07
-     - 0.14, ss_hot
+     - 0.12
+     - 0.20, ss_hot
+     - not run
+     - model and extracted
+   * - Model against transistors, S21 over 3.1 to 8.0 GHz, worse range (dB)
+     - at most 0.5
+     - 0.30
+     - 0.45, ff_cold
      - not run
      - model and extracted
    * - Transient gain at 6 GHz after PD release, high gain (dB)
      - at least 10
-     - 17.3
-     - 15.1, ss_hot
+     - 17.1
+     - 14.9, ss_hot
      - not run
      - extracted
    * - IREF pin voltage (V)
@@ -172,8 +184,8 @@ Unless a row says otherwise, every figure below is taken from the extracted layo
      - extracted
    * - Tank ratio, CG over series, interstage cut at Cc
      - 0.95 to 1.05
-     - 0.984
-     - 0.971, ss_hot
+     - 0.997
+     - 0.987, ss_hot, and 1.010, ss_cold
      - not run
      - extracted
    * - Kick decay at RFIN, first to last ns of 10 ns (dB)
@@ -184,36 +196,36 @@ Unless a row says otherwise, every figure below is taken from the extracted layo
      - extracted
    * - Rollett K minimum, 30 to 100 GHz, high / low gain
      - above 1
-     - 2.3e5 / 3.0e5
-     - 1.8e5 / 2.4e5, ff_cold
+     - 2.0e5 / 4.0e5
+     - 1.6e5 / 3.0e5, ff_cold
      - not run
      - extracted
    * - \|delta\| maximum, 30 to 100 GHz, high / low gain
      - below 1
-     - 0.906 / 0.905
-     - 0.908 / 0.907, ss_cold
+     - 0.909 / 0.909
+     - 0.911 / 0.911, ss_cold
      - not run
      - extracted
    * - mu minimum, 0.1 to 100 GHz, CG gate wiring 0.1 nH, high / low gain
      - above 1
      - 1.005 / 1.005
-     - 1.004 / 1.004, ff_cold
+     - 1.0035 / 1.0035, ff_cold
      - not run
      - extracted
    * - Noise figure at tt, stretch (dB)
      - at most 4.0
-     - 3.44
+     - 3.45
      -
      - not run
      - extracted
    * - S11 at tt, stretch, high / low gain (dB)
      - at most -10
-     - -9.97 / -8.97 (both missed)
+     - -9.96 / -9.72 (both missed)
      -
      - not run
      - extracted
 
-The IREF, headroom, transient-gain, tank, kick, 30 to 100 GHz and gate-wiring mu rows are the project's own, added to the specification's. The mu rows repeat the sp bench with the CG gate wiring at the kick bench's margin (0.1 nH). Their minimum sits at 0.1 GHz, where both ports reflect nearly all of the signal. The IIP3 limit holds at tt, where the specification states it. At the other corners the model reads -2.7 dBm (ss_hot), -4.9 dBm (ss_cold) and -3.0 dBm (ff_cold), so a receiver that needs -5 dBm when cold has only 0.1 dB in hand. Between 30 and 100 GHz the gain is far below 0 dB, so K is large, and the Edwards-Sinsky mu stays at 1.042 to 1.049 over the corners in both ranges. The \|delta\| of 0.98 in the specification's window sits at 0.1 GHz, where the DC block with Ls1 and the output coupling reflect nearly all of the signal at both ports.
+The channel step, model band, IREF, headroom, transient-gain, tank, kick, 30 to 100 GHz and gate-wiring mu rows are the project's own, added to the specification's. The mu rows repeat the sp bench with the CG gate wiring at the kick bench's margin (0.1 nH). Their minimum sits at 0.1 GHz, where both ports reflect nearly all of the signal. The IIP3 limit holds at tt, where the specification states it. At the other corners the model reads -2.1 dBm (ss_hot), -2.4 dBm (ss_cold) and -2.6 dBm (ff_cold). Between 30 and 100 GHz the gain is far below 0 dB, so K is large, and the Edwards-Sinsky mu stays at 1.042 to 1.049 over the corners in both ranges. The \|delta\| of 0.98 in the specification's window sits at 0.1 GHz, where the DC block with Ls1 and the output coupling reflect nearly all of the signal at both ports.
 
 Other figures of the same run:
 
@@ -226,82 +238,128 @@ Other figures of the same run:
      - ss_cold
      - ff_cold
    * - S21 at 6 GHz, high / low gain (dB)
-     - 17.3 / 6.9
-     - 15.1 / 5.5
-     - 17.7 / 8.1
-     - 18.6 / 8.1
+     - 17.1 / 8.0
+     - 14.9 / 6.2
+     - 17.5 / 8.4
+     - 18.4 / 9.4
    * - Low-gain S21 at 3.1 / 8.0 GHz (dB)
-     - -0.7 / -2.2
-     - -1.8 / -3.1
-     - -0.3 / -1.4
-     - 0.3 / -1.5
+     - 5.4 / 5.6
+     - 3.7 / 3.5
+     - 5.4 / 6.0
+     - 6.6 / 7.1
    * - Gain step at 3.1 / 8.0 GHz (dB)
-     - 20.0 / 18.6
-     - 18.3 / 16.7
-     - 19.3 / 18.3
-     - 21.0 / 20.0
+     - 14.6 / 10.8
+     - 13.4 / 10.1
+     - 14.3 / 10.9
+     - 15.4 / 11.2
    * - S21 maximum over the band, high gain (dB)
-     - 21.5
-     - 18.7
-     - 21.9
+     - 21.4
+     - 18.5
+     - 21.7
      - 23.7
    * - High-gain ripple over the band (dB)
-     - 5.15
-     - 5.16
-     - 5.11
-     - 5.71
+     - 5.08
+     - 4.97
+     - 4.88
+     - 5.61
    * - High-gain ripple within UWB channels 1 / 2 / 5 / 9 (dB)
-     - 1.94 / 2.07 / 0.47 / 2.70
-     - 1.44 / 1.86 / 0.33 / 2.75
-     - 2.19 / 2.22 / 0.56 / 3.17
-     - 2.59 / 2.31 / 0.59 / 2.60
+     - 2.08 / 1.87 / 0.23 / 1.88
+     - 1.54 / 1.67 / 0.10 / 1.93
+     - 2.30 / 1.97 / 0.27 / 2.09
+     - 2.77 / 2.08 / 0.36 / 1.78
    * - Band where high-gain S21 is 10 dB or more (GHz)
-     - 2.60 to 8.88
-     - 2.73 to 8.52
-     - 2.64 to 8.84
-     - 2.53 to 9.13
+     - 2.55 to 9.03
+     - 2.68 to 8.65
+     - 2.59 to 9.01
+     - 2.49 to 9.29
    * - Noise figure at 3.1 / 6.0 / 8.0 GHz, high gain (dB)
-     - 3.07 / 3.01 / 3.44
-     - 3.92 / 4.01 / 4.57
-     - 2.60 / 2.58 / 2.91
-     - 2.43 / 2.29 / 2.60
+     - 2.99 / 3.07 / 3.45
+     - 3.82 / 4.08 / 4.55
+     - 2.53 / 2.65 / 2.93
+     - 2.36 / 2.35 / 2.64
    * - Noise figure maximum, low gain (dB)
-     - 11.9
-     - 12.9
-     - 10.5
-     - 10.8
+     - 5.74
+     - 7.27
+     - 4.99
+     - 4.59
    * - CG current, in Ls1 (mA)
      - 4.30
      - 3.93
-     - 3.92
+     - 3.91
      - 4.70
    * - CS current, in Ls2 (mA)
      - 3.79
-     - 3.37
-     - 3.21
+     - 3.35
+     - 2.83
      - 4.23
    * - Follower and bias current (mA)
-     - 3.87
-     - 3.58
-     - 3.46
-     - 4.12
+     - 3.99
+     - 3.69
+     - 3.56
+     - 4.25
    * - Total supply current, high gain (mA)
-     - 12.0
-     - 10.9
-     - 10.6
-     - 13.1
+     - 12.1
+     - 11.0
+     - 10.3
+     - 13.2
    * - M1 source DC level, behind the DC block (mV)
      - 19
      - 21
      - 14
      - 17
 
-The ripple is the largest less the smallest high-gain S21 over the band or a 499.2 MHz UWB channel (centres 3.4944, 3.9936, 6.4896 and 7.9872 GHz), from the sp bench's 20 MHz sweep. The low-gain range is narrow-band. Its S21 peaks near 5.5 GHz, and the step row at 6 GHz holds, but the step grows to 17 to 21 dB at the band edges. The shunt at X pulls the CG tank's resistance under the CS input resistance, so the two conjugate-match peaks merge.
+The ripple is the largest less the smallest high-gain S21 over the band or a 499.2 MHz UWB channel (centres 3.4944, 3.9936, 6.4896 and 7.9872 GHz), from the sp bench's 20 MHz sweep. The low-gain range covers the UWB channels. Most of its step is in the CS mirror and the rppd shunt at X is light, so the two conjugate-match peaks stay apart and the step stays at 8.4 to 11.2 dB at the centres of channels 2, 5 and 9 over the corners (section For system designers). It grows to 13 to 15 dB at 3.1 GHz, below channel 1.
 
-Channels and group delay
-------------------------
+For system designers
+--------------------
 
-The sp bench also prints the gain step and the group delay of S21 on UWB channels 2, 5 and 9, and the largest S22 and S12 over the band, all from the 20 MHz sweeps. The group delay is -d(phase)/d(omega) of S21 with its phase unwrapped. We take it by second-order central differences on the sweep grid, one-sided at the two ends of the sweep. A value at a channel centre is interpolated between grid points, and a spread within a channel is the largest less the smallest value over its 499.2 MHz. The delay step is the low-gain less the high-gain delay, which a ranging receiver must add to its delay calibration when it changes range. No row judges these figures. The values below come from ``make views`` on this revision, at the nominal corners without mismatch.
+A ranging receiver uses the IP on UWB channels 2, 5 and 9 (499.2 MHz wide, centred at 3.9936, 6.4896 and 7.9872 GHz). This section gives what its designer needs on each channel and in each range. Every figure comes from the extracted core with the coils reattached, at the nominal corner without mismatch, in the sign-off run named in section Performance. The sp bench computes the channel figures from its 20 MHz sweeps and the noise bench from its 100 MHz points, with a value at a channel centre interpolated between grid points. The group delay is -d(phase)/d(omega) of S21 with its phase unwrapped, by second-order central differences on the sweep grid. A spread within a channel is the largest less the smallest value over its 499.2 MHz, and the delay step is the low-gain less the high-gain delay, which a ranging receiver must add to its delay calibration when it changes range.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt (high / low gain)
+     - Channel 2, 3.9936 GHz
+     - Channel 5, 6.4896 GHz
+     - Channel 9, 7.9872 GHz
+   * - S21 at the centre (dB)
+     - 18.23 / 9.42
+     - 17.33 / 7.57
+     - 16.41 / 5.60
+   * - Noise figure at the centre (dB)
+     - 2.66 / 4.07
+     - 3.13 / 5.36
+     - 3.44 / 5.74
+   * - Group delay at the centre (ps)
+     - 172 / 242
+     - 148 / 147
+     - 206 / 168
+   * - Group delay spread within the channel (ps)
+     - 85 / 78
+     - 12 / 2
+     - 15 / 6
+   * - S11, worst within the channel (dB)
+     - -10.9 / -11.4
+     - -10.1 / -9.7
+     - -12.3 / -11.4
+   * - S22, worst within the channel (dB)
+     - -7.2 / -7.4
+     - -10.1 / -11.0
+     - -11.7 / -11.6
+   * - S12, worst within the channel (dB)
+     - -52.7 / -53.9
+     - -68.4 / -69.8
+     - -70.5 / -68.8
+   * - Gain step at the centre, and its spread within the channel (dB)
+     - 8.80 (1.75)
+     - 9.76 (0.70)
+     - 10.81 (0.66)
+   * - Delay step, low less high gain (ps)
+     - 70
+     - 0
+     - -38
+
+The same figures at every corner:
 
 .. list-table::
    :header-rows: 1
@@ -312,50 +370,72 @@ The sp bench also prints the gain step and the group delay of S21 on UWB channel
      - ss_cold
      - ff_cold
    * - S21 at the centre, high gain (dB)
-     - 18.37 / 17.71 / 16.49
-     - 16.15 / 15.42 / 13.63
-     - 18.38 / 18.17 / 16.94
-     - 19.77 / 19.09 / 18.61
+     - 18.23 / 17.33 / 16.41
+     - 16.02 / 15.03 / 13.65
+     - 18.22 / 17.73 / 16.93
+     - 19.63 / 18.74 / 18.41
    * - S21 at the centre, low gain (dB)
-     - 3.48 / 5.13 / -2.15
-     - 2.55 / 3.88 / -3.05
-     - 4.28 / 6.25 / -1.35
-     - 4.26 / 6.16 / -1.40
+     - 9.42 / 7.57 / 5.60
+     - 7.63 / 5.65 / 3.52
+     - 9.72 / 7.96 / 6.03
+     - 10.82 / 9.02 / 7.18
    * - Gain step at the centre (dB)
-     - 14.89 / 12.58 / 18.64
-     - 13.60 / 11.54 / 16.68
-     - 14.10 / 11.93 / 18.29
-     - 15.51 / 12.93 / 20.01
+     - 8.80 / 9.76 / 10.81
+     - 8.39 / 9.37 / 10.13
+     - 8.50 / 9.77 / 10.90
+     - 8.81 / 9.73 / 11.23
    * - Gain step spread within the channel (dB)
-     - 4.33 / 2.58 / 0.40
-     - 4.07 / 2.27 / 0.44
-     - 4.66 / 2.74 / 0.69
-     - 4.55 / 2.84 / 0.36
+     - 1.75 / 0.70 / 0.66
+     - 1.58 / 0.65 / 0.71
+     - 1.69 / 0.77 / 0.86
+     - 1.95 / 0.76 / 0.57
+   * - Noise figure at the centre, high gain (dB)
+     - 2.66 / 3.13 / 3.44
+     - 3.49 / 4.16 / 4.54
+     - 2.24 / 2.70 / 2.92
+     - 2.04 / 2.40 / 2.63
+   * - Noise figure at the centre, low gain (dB)
+     - 4.07 / 5.36 / 5.74
+     - 5.12 / 6.77 / 7.26
+     - 3.44 / 4.77 / 4.99
+     - 3.27 / 4.29 / 4.58
    * - Group delay at the centre, high gain (ps)
-     - 178.8 / 155.2 / 219.0
-     - 185.6 / 159.2 / 210.3
-     - 176.5 / 160.7 / 232.4
-     - 172.2 / 150.1 / 231.1
-   * - Group delay spread within the channel, high gain (ps)
-     - 100.3 / 19.5 / 39.8
-     - 100.2 / 18.7 / 39.0
-     - 107.2 / 20.3 / 56.5
-     - 99.8 / 19.7 / 39.7
+     - 172 / 148 / 206
+     - 178 / 151 / 199
+     - 170 / 153 / 221
+     - 165 / 144 / 215
    * - Group delay at the centre, low gain (ps)
-     - 158.1 / 171.1 / 98.3
-     - 167.8 / 170.8 / 103.4
-     - 165.2 / 178.9 / 101.4
-     - 150.4 / 172.0 / 94.6
+     - 242 / 147 / 168
+     - 242 / 149 / 168
+     - 248 / 153 / 180
+     - 244 / 146 / 168
+   * - Group delay spread within the channel, high gain (ps)
+     - 85 / 12 / 15
+     - 86 / 11 / 14
+     - 90 / 12 / 20
+     - 84 / 13 / 14
    * - Group delay spread within the channel, low gain (ps)
-     - 19.9 / 31.1 / 16.3
-     - 17.8 / 26.8 / 16.1
-     - 20.5 / 32.7 / 17.2
-     - 20.2 / 35.1 / 16.3
+     - 78 / 2 / 6
+     - 75 / 3 / 7
+     - 91 / 3 / 10
+     - 81 / 1 / 5
    * - Delay step at the centre (ps)
-     - -20.7 / 15.9 / -120.7
-     - -17.8 / 11.6 / -106.9
-     - -11.3 / 18.1 / -131.0
-     - -21.8 / 21.9 / -136.5
+     - 70 / 0 / -38
+     - 63 / -2 / -32
+     - 78 / 0 / -42
+     - 79 / 2 / -47
+   * - S11, worst within the channel, high gain (dB)
+     - -10.9 / -10.1 / -12.3
+     - -12.7 / -11.6 / -12.5
+     - -11.0 / -10.1 / -12.7
+     - -9.6 / -8.9 / -11.9
+   * - S11, worst within the channel, low gain (dB)
+     - -11.4 / -9.7 / -11.4
+     - -13.3 / -11.2 / -12.7
+     - -11.5 / -9.8 / -11.6
+     - -9.9 / -8.6 / -10.1
+
+Over the four corners the group delay at a channel centre spreads by 6 to 22 ps, and the delay step by 4 to 16 ps. The high-gain delay peaks near 3.3 GHz, at the lower of the split interstage peaks, which is why it varies by about 85 ps within channel 2. ``make views`` writes the group delay of every corner and its spread over the corners to build/views/group_delay.txt, beside the Touchstone files.
 
 .. list-table::
    :header-rows: 1
@@ -366,27 +446,82 @@ The sp bench also prints the gain step and the group delay of S21 on UWB channel
      - ss_cold
      - ff_cold
    * - Group delay, smallest (ps)
-     - 131 / 98
-     - 136 / 103
-     - 132 / 101
-     - 127 / 94
+     - 131 / 147
+     - 135 / 148
+     - 132 / 152
+     - 127 / 146
    * - Group delay, largest (ps)
-     - 538 / 218
-     - 494 / 212
-     - 580 / 226
-     - 602 / 223
+     - 526 / 310
+     - 481 / 307
+     - 561 / 330
+     - 590 / 314
    * - S22 maximum (dB)
-     - -7.17 / -6.66
-     - -8.18 / -7.54
-     - -7.50 / -7.05
-     - -6.26 / -5.92
+     - -7.22 / -7.01
+     - -8.21 / -7.83
+     - -7.55 / -7.33
+     - -6.32 / -6.31
    * - S12 maximum (dB)
-     - -43.4 / -60.9
-     - -45.4 / -61.6
-     - -44.5 / -61.8
-     - -41.5 / -59.7
+     - -43.7 / -49.7
+     - -45.6 / -50.8
+     - -44.9 / -50.8
+     - -41.7 / -48.8
 
-The high-gain delay peaks near 3.3 GHz with the lower of the split interstage peaks (538 ps at tt), so it changes by about 100 ps across channel 2. Above channel 2 it stays between 131 and 232 ps at tt. A change of range moves the delay by 11 to 22 ps at the centres of channels 2 and 5, and by 107 to 136 ps at the centre of channel 9 (4 cm of light travel at ff_cold), where the narrow low-gain response has already rolled off. Across the ten mismatch samples at tt the delay step moves by at most 5 ps on every channel.
+Compression and IIP3 come from the Verilog-A model in the model bench of the same run. The compression points are read from a single 6.5 GHz tone stepped in level, against the small-signal gain of the same sweep. The IIP3 is the two-tone at 5.995 and 6.005 GHz of section Linearity, run in both ranges. The specification's IIP3 limit applies to the low-gain range at tt alone.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure, model
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Input 1 dB compression at 6.5 GHz, high / low gain (dBm)
+     - -24.1 / -13.6
+     - -22.8 / -12.7
+     - -25.4 / -14.8
+     - -24.8 / -14.4
+   * - Output 1 dB compression at 6.5 GHz, high / low gain (dBm)
+     - -7.6 / -7.2
+     - -8.7 / -8.2
+     - -8.6 / -8.1
+     - -6.9 / -6.4
+   * - IIP3 at 6 GHz, high / low gain (dBm)
+     - -14.4 / -3.2
+     - -12.9 / -2.1
+     - -16.2 / -2.4
+     - -15.2 / -2.6
+
+What the board and the pad ring must supply
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+.. list-table::
+   :header-rows: 1
+
+   * - Item
+     - What the benches assume
+     - Supplied by
+   * - Coils
+     - the five drawn spirals of section Coils, reattached by netlist/lna_top.spice with their inductance, DC resistance and substrate capacitance
+     - the chip, beside the core, or coils of the same values
+   * - Supply feed
+     - an ideal 1.08 to 1.32 V source behind 1 nH and 1 ohm of package, into 4 x 4.8 pF of decoupling inside the core
+     - the board and package. A wider feed changes the supply node, which the model carries (r_supply and l_supply).
+   * - Reference
+     - 100 uA pushed into IREF, the pin at 0.40 to 0.48 V
+     - the system, turned off with PD
+   * - GAIN and PD
+     - CMOS levels through 1 kohm
+     - the system. A pin left open reads 1.
+   * - RFIN
+     - 50 ohm with 30 fF of routing, the kit's 2 kV diodes and the 10 pF DC block inside the core. S11 and the noise figure behind 0.5 and 1 nH of bond wire with a 50 fF pad are in section Bond wire.
+     - the board. With 1 nH of wire it must add 0.35 pF across the port.
+   * - RFOUT
+     - 50 ohm with 30 fF, AC-coupled inside the core
+     - the board
+   * - ESD on VDD, VSS, RFOUT, IREF, GAIN and PD
+     - none
+     - the pad ring. No bench carries its clamps or their capacitance, which adds to the 30 fF at RFOUT.
 
 Interstage
 ----------
@@ -402,42 +537,42 @@ The tank bench (``python3 -m lna.tank``) cuts Cc from X in a copy of the core ne
      - ss_cold
      - ff_cold
    * - CG tank, series tank (GHz)
+     - 5.45, 5.46
      - 5.38, 5.46
-     - 5.30, 5.46
-     - 5.38, 5.41
-     - 5.46, 5.48
+     - 5.46, 5.41
+     - 5.51, 5.48
    * - R1, R2 (ohm)
-     - 690, 57
-     - 609, 57
-     - 770, 50
-     - 792, 57
+     - 623, 57
+     - 556, 57
+     - 677, 50
+     - 706, 57
    * - Q1, Q2
-     - 4.6, 3.3
-     - 4.1, 3.3
-     - 5.3, 3.8
-     - 5.4, 3.4
+     - 3.8, 3.3
+     - 3.3, 3.3
+     - 4.1, 3.8
+     - 4.3, 3.4
    * - Split peaks, Section III (GHz)
-     - 3.59, 8.17
-     - 3.56, 8.12
-     - 3.58, 8.13
-     - 3.63, 8.23
+     - 3.55, 8.39
+     - 3.51, 8.36
+     - 3.53, 8.36
+     - 3.58, 8.43
    * - Split peaks, simulated (GHz)
-     - 3.54, 7.68
-     - 3.50, 7.64
-     - 3.52, 7.68
-     - 3.56, 7.74
+     - 3.48, 7.86
+     - 3.46, 7.82
+     - 3.46, 7.86
+     - 3.52, 7.90
    * - Fraction of available power at the peaks
-     - 0.98, 0.84
-     - 0.95, 0.87
-     - 0.98, 0.86
-     - 0.99, 0.82
+     - 0.96, 0.93
+     - 0.93, 0.95
+     - 0.97, 0.95
+     - 0.98, 0.92
    * - Transfer at the centre (dB)
-     - -5.6
-     - -5.2
-     - -6.5
-     - -6.1
+     - -5.3
+     - -4.9
+     - -6.0
+     - -5.7
 
-The lower peak agrees with Section III within 2 % and the upper one sits 6 % under it. Q1 exceeds Q2, while the conjugate match of Section III needs them equal, and the coils' inductance falls by about 6 % from 3 to 8 GHz. The CS stage's gain is highest at the lower peak, where the CS gate voltage is about sqrt(R1/4R2) omega0/omega above its value at the centre, so the high-gain S21 peaks near 3.4 GHz (21.6 dB at tt) and runs 16.4 to 18.3 dB from 4 to 8 GHz.
+The lower peak agrees with Section III within 2 % and the upper one sits 6 % under it. Q1 exceeds Q2, while the conjugate match of Section III needs them equal, and the coils' inductance falls by about 6 % from 3 to 8 GHz. The CS stage's gain is highest at the lower peak, where the CS gate voltage is about sqrt(R1/4R2) omega0/omega above its value at the centre, so the high-gain S21 peaks near 3.3 GHz (21.4 dB at tt) and is flatter above it.
 
 Coils
 -----
@@ -467,12 +602,12 @@ tests/test_coils.py draws each coil, extracts it with Magic and holds the model'
      - 166.7
    * - Ld1
      - 5.5, 3.5, 2
-     - 118.5 x 138.5
-     - 1935
-     - 4.31
-     - 6.08
-     - 25.8
-     - 58.5
+     - 123 x 143
+     - 2024
+     - 4.63
+     - 6.39
+     - 27.0
+     - 61.1
    * - Lg2
      - 6, 3, 2
      - 122 x 132
@@ -505,14 +640,14 @@ The board or package must supply these coils, or coils of the same inductance, D
 Input and gate
 --------------
 
-The kit's 2 kV ESD diodes (diodevdd_2kv to VDD and diodevss_2kv to VSS) sit on RFIN, on the pad side of the DC block, and every row above is simulated with them. Together they add about 55 fF at RFIN (53 to 58 fF over the corners, model bench). The 10 pF DC block is two 5 pF cap_cmim units, since the kit's generator draws 8 pF at most, and sits inside the core between RFIN and M1's source. Ls1 hangs on the source side, so the port takes a DC-grounded antenna. With a 22 nH shunt coil from RFIN to ground (``make grounded-antenna``, tt) S11 is -10.20 dB in high gain and -9.18 dB in low gain, and the supply power stays at 14.35 mW.
+The kit's 2 kV ESD diodes (diodevdd_2kv to VDD and diodevss_2kv to VSS) sit on RFIN, on the pad side of the DC block, and every row above is simulated with them. Together they add about 55 fF at RFIN (53 to 58 fF over the corners, model bench). The 10 pF DC block is two 5 pF cap_cmim units, since the kit's generator draws 8 pF at most, and sits inside the core between RFIN and M1's source. Ls1 hangs on the source side, so the port takes a DC-grounded antenna. With a 22 nH shunt coil from RFIN to ground (``make grounded-antenna``, tt) S11 is -10.19 dB in high gain and -9.94 dB in low gain, and the supply power stays at 14.49 mW.
 
-The 5 pF gate bypass sits inside lna_cg beside M1, its bottom plate on M1's guard ring, and a 4 ohm rsil resistor between M1's gate bus and the bypass damps the gate. Extraction carries no inductance, so the core netlist joins the gate bus to the resistor through 0.035 nH, the drawn 35 um from the farthest gate finger to the bypass at about 1 nH per mm. The kick bench puts 1 nH and 50 ohm in front of RFIN, doubles the gate wiring with a floor of 0.1 nH, kicks RFIN with 40 fC in 20 ps and compares the first and the last nanosecond of 10 ns. With 0.3 nH of gate wiring (``make kick-wiring``) the kick decays by 119.5 dB at tt and 121.9 dB at ss_cold. The resistor costs about 0.2 dB of noise figure (scratch noise runs of the design failure notes).
+The 5 pF gate bypass sits inside lna_cg beside M1, its bottom plate on M1's guard ring, and a 4 ohm rsil resistor between M1's gate bus and the bypass damps the gate. Extraction carries no inductance, so the core netlist joins the gate bus to the resistor through 0.035 nH, the drawn 35 um from the farthest gate finger to the bypass at about 1 nH per mm. The kick bench puts 1 nH and 50 ohm in front of RFIN, doubles the gate wiring with a floor of 0.1 nH, kicks RFIN with 40 fC in 20 ps and compares the first and the last nanosecond of 10 ns. With 0.3 nH of gate wiring (``make kick-wiring``) the kick decays by 118.8 dB at tt and 121.1 dB at ss_cold. The resistor costs about 0.2 dB of noise figure (scratch noise runs of the design failure notes).
 
 Bond wire
 ---------
 
-The match is made for a 50 ohm port at RFIN itself, as with a bump or a very short wire. A bond wire and its pad change it, so the sp bench also gives S11 behind 0.5 and 1 nH of wire with 50 fF of pad on the chip side, cascaded from its 20 MHz sweeps, and the noise bench simulates the noise figure behind them. With 1 nH the board must add a shunt capacitor of 0.35 pF across the port at the far end of the wire, which brings S11 back under -9.2 dB at every corner. The figures are those of the sign-off run.
+The match is made for a 50 ohm port at RFIN itself, as with a bump or a very short wire. A bond wire and its pad change it, so the sp bench also gives S11 behind 0.5 and 1 nH of wire with 50 fF of pad on the chip side, cascaded from its 20 MHz sweeps, and the noise bench simulates the noise figure behind them. With 1 nH the board must add a shunt capacitor of 0.35 pF across the port at the far end of the wire, which brings S11 back under -9.8 dB at every corner. The figures are those of the sign-off run.
 
 .. list-table::
    :header-rows: 1
@@ -523,58 +658,58 @@ The match is made for a 50 ohm port at RFIN itself, as with a bump or a very sho
      - ss_cold
      - ff_cold
    * - S11 maximum, 0.5 nH, high / low gain (dB)
-     - -9.04 / -7.85
-     - -10.56 / -9.04
-     - -8.96 / -7.99
-     - -7.92 / -6.96
+     - -8.99 / -8.69
+     - -10.49 / -10.14
+     - -8.91 / -8.68
+     - -7.89 / -7.62
    * - S11 maximum, 1 nH, high / low gain (dB)
-     - -6.01 / -4.82
-     - -6.92 / -5.52
-     - -5.91 / -4.89
-     - -5.30 / -4.30
+     - -5.91 / -5.55
+     - -6.80 / -6.37
+     - -5.81 / -5.52
+     - -5.23 / -4.92
    * - S11 maximum, 1 nH and 0.35 pF on the board, high / low gain (dB)
-     - -11.88 / -10.53
-     - -13.80 / -12.32
-     - -11.31 / -10.62
-     - -10.17 / -9.27
+     - -12.25 / -11.01
+     - -13.86 / -12.53
+     - -11.79 / -10.85
+     - -10.85 / -9.84
    * - Noise figure maximum, 0.5 nH, high / low gain (dB)
-     - 3.10 / 12.0
-     - 4.11 / 12.9
-     - 2.63 / 10.6
-     - 2.46 / 11.0
+     - 3.05 / 5.61
+     - 4.09 / 7.10
+     - 2.56 / 4.86
+     - 2.39 / 4.48
    * - Noise figure maximum, 1 nH, high / low gain (dB)
-     - 3.18 / 12.8
-     - 4.04 / 13.7
-     - 2.71 / 11.4
-     - 2.53 / 11.9
+     - 3.10 / 5.99
+     - 4.01 / 7.48
+     - 2.64 / 5.21
+     - 2.46 / 4.86
 
-With 0.5 nH the match holds -7 dB except in low gain at ff_cold (-6.96 dB). The bare input sits near 27 ohm in the middle of the band, so the wire and the board's capacitor form an L-section that raises it toward 50 ohm, and S11 with both is better than with no wire at all. The noise figure with the board's capacitor was not simulated.
+With 0.5 nH the match holds -7 dB at every corner in both ranges. The bare input sits near 27 ohm in the middle of the band, so the wire and the board's capacitor form an L-section that raises it toward 50 ohm, and S11 with both is better than with no wire at all. The noise figure with the board's capacitor was not simulated.
 
 Linearity
 ---------
 
-The IIP3 row is judged on the Verilog-A model, in a two-tone transient at 5.995 and 6.005 GHz, each tone -30 dBm available from a 50 ohm source, over a 200 ns window that holds whole cycles of both tones and both third-order products. A second level of -40 dBm checks the slope of the products. The same two-tone on the extracted transistors at tt is recorded outside CI, because it takes about 36 minutes with one ngspice run on each level (2188 s wall on this revision).
+The IIP3 row is judged on the Verilog-A model, in a two-tone transient at 5.995 and 6.005 GHz, each tone -30 dBm available from a 50 ohm source, over a 200 ns window that holds whole cycles of both tones and both third-order products. A second level of -40 dBm checks the slope of the products. The model bench runs the same two-tone in the high-gain range, and a single 6.5 GHz tone stepped by 1 dB in both ranges, whose fundamental over a whole number of cycles gives the input and output 1 dB compression points against the small-signal gain of the same sweep. The same runs on the extracted transistors at tt are recorded outside CI, because each two-tone takes about half an hour: ``make two-tone`` for the low-gain two-tone and ``make compression`` for the compression points and the high-gain two-tone.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - IIP3 (dBm)
-     - Product slope (dB/dB)
-     - Tone gain (dB)
-     - Command
-   * - Model, tt
-     - -2.67
-     - 3.02
-     - 6.77
-     - ``signoff run signoff/lna.toml`` (model bench)
-   * - Extracted transistors, tt
-     - -2.50
-     - 2.98
-     - 6.84
-     - ``make two-tone``
+   * - Figure at tt
+     - Model
+     - Extracted transistors
+   * - IIP3 at 6 GHz, low gain (dBm), and the slope of the products (dB/dB)
+     - -3.20, 2.90
+     - -6.75, 2.35
+   * - IIP3 at 6 GHz, high gain (dBm), and the slope of the products (dB/dB)
+     - -14.40, 3.17
+     - -13.28, 3.10
+   * - Input / output 1 dB compression at 6.5 GHz, high gain (dBm)
+     - -24.1 / -7.6
+     - -22.9 / -6.6
+   * - Input / output 1 dB compression at 6.5 GHz, low gain (dBm)
+     - -13.6 / -7.2
+     - -11.1 / -4.5
 
-The two agree within 0.2 dB, with the model on the low side, and both sit 2.3 to 2.5 dB above the limit. The model fitted at 6 GHz alone read -3.07 dBm on the revision before. Before the interstage was first retuned, the transistors read -4.32 dBm, and -5.06 dBm with Ls1 at 3 ohm of DC resistance (design review, finding 18). On the revision before the coils were drawn, the model read -3.50 dBm and the transistors -2.91 dBm. The larger Ls2 lowers the low-gain S21 at 6 GHz by about 0.4 dB, and the IIP3 rises by about as much. The plot is of the model's products, from the sign-off run.
+The model's figures come from the sign-off run of section Performance, and its other corners are in section For system designers. In high gain the model reads 1 to 1.3 dB low against the transistors, on the safe side. In low gain it does not hold: the transistors' two-tone (``make two-tone``, 2458 s wall) reads -6.75 dBm with a product slope of only 2.35 dB/dB, 3.5 dB under the model and under the specification's -5 dBm, which the row judges on the model. Since the gain step was reworked the CS runs at 17 % of its high-gain current in low gain, where its transfer curve bends more than the model's fifth-order fit over 60 mV follows, and the lighter shunt lets X swing further. This is open and listed in signoff/pending. The model fitted at 6 GHz alone read -3.07 dBm on the revision with the drawn coils, where the transistors read -2.50 dBm, and before the interstage was first retuned the transistors read -4.32 dBm (design review, finding 18). The plot is of the model's products, from the sign-off run.
 
 .. image:: plot_two_tone.png
 
@@ -583,7 +718,7 @@ The model
 
 models/lna.va holds the small-signal circuit of the whole IP between M1's source and RFOUT, one gain range for each parameter set. The bench puts the fitted DC block and the pad capacitance, with the ESD diodes' capacitance at the corner's operating point, between the port and the model. Each coil is the same ladder as the coil model, a series resistance and inductance followed by two skin rungs (an inductance beside a resistor), so its loss follows the coil model over the band. The on-chip supply is a node of its own, carrying the decoupling and the coils' substrate capacitance at VDD, and is fed through the bench's package (1 nH and 1 ohm). Ld1, Ld2, Rd2 and the follower's drain sit on it. With VDD held at AC ground, the model's high-gain S21 was off by about 2 dB near the lower peak.
 
-The CG, CS and follower transconductors carry linear, square and cubic terms (i = gm v + gm2 v^2 + gm3 v^3). The CG has a drain-to-source capacitance and a phase on its transconductance. The CS has its gate resistance, its gate capacitance to the source, to Y and to ground, the body effect, and the cascode, which delays the channel current on its way to Y (tau_cs, about 5 ps). Rd2 is the CS load beside Ld2. The gain switch is Rsh in series with its DC block as seen at X (about 42 ohm and 67 fF in high gain, 54 ohm and 2.0 pF in low gain at tt), with a small capacitance beside them. Each transconductor has its channel noise (4kT gamma gm) and each resistor its thermal noise.
+The CG, CS and follower transconductors carry linear, square and cubic terms (i = gm v + gm2 v^2 + gm3 v^3). The CG has a drain-to-source capacitance and a phase on its transconductance. The CS has its gate resistance, its gate capacitance to the source, to Y and to ground, the body effect, and the cascode, which delays the channel current on its way to Y (tau_cs, about 5 ps). Rd2 is the CS load beside Ld2. The gain switch is Rsh in series with its DC block as seen at X (about 418 ohm and 33 fF in high gain, 415 ohm and 2.0 pF in low gain at tt), with a small capacitance beside them. Each transconductor has its channel noise (4kT gamma gm) and each resistor its thermal noise.
 
 At every corner, the model bench (``python3 -m lna.model``) first finds the operating point of the transistors in both ranges. It then simulates each part alone at that point in one ac sweep of 11 points from 3.1 to 8.0 GHz, and fits the model's parameters by least squares over the band:
 
@@ -616,7 +751,7 @@ VBCG and VCASC are held at DC only, through 1 Mohm, so that their bypass capacit
 
 The noise of each stage comes from a .noise run of the same copies, with the output held through a noiseless 1 ohm probe. The short-circuit noise current over 4kT gm, averaged over the band, is the stage's gamma. The CS probe also carries the noise of Rd2, which is taken out, and the follower's gamma includes its current source, so it is near 1.9.
 
-The bench compares the model with the transistors in both ranges: S21 at 6 GHz (row model_s21), S21 and S11 from 3.1 to 8.0 GHz in 50 points (the largest difference in dB, and for S21 also in degrees), and the high-gain noise figure at 3.1, 6.0 and 8.0 GHz from .noise runs of both, computed as the noise bench does. The table holds the figures of the model bench at each corner on this revision (``signoff sim signoff/lna.toml model --corner CORNER``). The model fitted at 6 GHz alone, on the revision before, was off at tt by 4.6 dB in the high-gain S21 over the band, 2.4 dB in the low-gain S21, 22 degrees and 6.2 dB in S11.
+The bench compares the model with the transistors in both ranges: S21 at 6 GHz (row model_s21), S21 and S11 from 3.1 to 8.0 GHz in 50 points (the largest difference in dB, and for S21 also in degrees), and the high-gain noise figure at 3.1, 6.0 and 8.0 GHz from .noise runs of both, computed as the noise bench does. The table holds the figures of the model bench at each corner in the sign-off run of section Performance. The model fitted at 6 GHz alone, on the revision before, was off at tt by 4.6 dB in the high-gain S21 over the band, 2.4 dB in the low-gain S21, 22 degrees and 6.2 dB in S11.
 
 .. list-table::
    :header-rows: 1
@@ -627,62 +762,62 @@ The bench compares the model with the transistors in both ranges: S21 at 6 GHz (
      - ss_cold
      - ff_cold
    * - S21 at 6 GHz, transistors, high / low gain (dB)
-     - 17.29 / 6.90
-     - 15.11 / 5.50
-     - 17.68 / 8.06
-     - 18.59 / 8.05
+     - 17.11 / 7.99
+     - 14.91 / 6.15
+     - 17.47 / 8.41
+     - 18.43 / 9.39
    * - S21 at 6 GHz, model, high / low gain (dB)
-     - 17.34 / 6.82
-     - 15.12 / 5.36
-     - 17.70 / 7.94
-     - 18.67 / 8.03
+     - 17.16 / 7.88
+     - 14.92 / 5.95
+     - 17.49 / 8.21
+     - 18.52 / 9.33
    * - S21 error at 6 GHz, worse range (dB, row model_s21)
-     - 0.07
-     - 0.14
-     - 0.13
+     - 0.12
+     - 0.20
+     - 0.20
      - 0.09
    * - S21 error over the band, high / low gain (dB)
-     - 0.29 / 0.17
-     - 0.17 / 0.27
-     - 0.27 / 0.23
-     - 0.46 / 0.08
+     - 0.29 / 0.30
+     - 0.16 / 0.41
+     - 0.25 / 0.41
+     - 0.45 / 0.20
    * - S21 phase error over the band, both ranges (degrees)
-     - 3.4
-     - 1.8
-     - 3.0
-     - 5.4
+     - 3.5
+     - 1.9
+     - 2.9
+     - 5.6
    * - S11 error over the band, high / low gain (dB)
-     - 0.98 / 0.15
-     - 0.88 / 0.16
-     - 1.00 / 0.16
-     - 1.18 / 0.14
+     - 1.05 / 0.66
+     - 0.99 / 0.64
+     - 1.03 / 0.78
+     - 1.41 / 0.63
    * - Noise figure at 3.1 GHz, high gain, model / transistors (dB)
-     - 2.70 / 3.07
-     - 3.11 / 3.92
-     - 2.60 / 2.60
-     - 2.41 / 2.43
+     - 2.63 / 2.99
+     - 3.03 / 3.82
+     - 2.53 / 2.53
+     - 2.34 / 2.36
    * - Noise figure at 6.0 GHz, high gain, model / transistors (dB)
-     - 2.94 / 3.01
-     - 3.47 / 4.01
-     - 2.91 / 2.58
-     - 2.59 / 2.29
+     - 3.02 / 3.07
+     - 3.56 / 4.08
+     - 2.99 / 2.65
+     - 2.66 / 2.35
    * - Noise figure at 8.0 GHz, high gain, model / transistors (dB)
-     - 3.25 / 3.44
-     - 3.85 / 4.57
-     - 3.16 / 2.91
-     - 2.83 / 2.60
+     - 3.29 / 3.45
+     - 3.86 / 4.55
+     - 3.19 / 2.93
+     - 2.89 / 2.64
    * - gamma of the CG, CS (high / low gain) and follower
-     - 0.97, 0.90 / 0.92, 1.85
-     - 0.99, 0.96 / 0.94, 1.86
-     - 0.92, 0.91 / 0.90, 1.82
-     - 0.95, 0.89 / 0.91, 1.86
+     - 0.97, 0.90 / 1.04, 1.85
+     - 0.99, 0.96 / 1.06, 1.86
+     - 0.92, 0.91 / 1.05, 1.82
+     - 0.95, 0.89 / 1.01, 1.86
    * - IIP3 at 6 GHz, low gain (dBm)
-     - -2.67
-     - -2.67
-     - -4.93
-     - -3.01
+     - -3.20
+     - -2.11
+     - -2.35
+     - -2.61
 
-The S21 errors stay within 0.46 dB over the band at every corner, the largest at ff_cold and 8.0 GHz in high gain. The S11 error peaks at the high-gain notch near 3.5 GHz, where S11 falls to -17 dB and a small shift reads as a large error in dB. The model's noise figure is within 0.4 dB of the transistors' at tt, ss_cold and ff_cold, and 0.5 to 0.8 dB low at ss_hot. It holds no noise of the bias networks and no induced gate noise.
+The S21 errors stay within 0.45 dB over the band at every corner (row model_s21_band, at most 0.5 dB), the largest at ff_cold in high gain. The S11 error peaks at the high-gain notch near 3.5 GHz, where S11 falls to -17 dB and a small shift reads as a large error in dB. The model's noise figure is within 0.4 dB of the transistors' at tt, ss_cold and ff_cold, and 0.5 to 0.8 dB low at ss_hot. It holds no noise of the bias networks and no induced gate noise.
 
 Using the model
 ~~~~~~~~~~~~~~~
@@ -734,16 +869,16 @@ The five leaves are drawn in Magic and each has its own sign-off with zero DRC e
      - 560
    * - lna_gsw
      - Rsh, its 2 pF block, the switch and its gate filter
-     - 3871
+     - 3705
    * - lna_bias
      - mirrors, replicas, power-down and gain logic
-     - 5715
+     - 7517
    * - Drawn core
      - the five leaves
-     - 16505
+     - 18141
    * - Coils
      - Ls1, Ld1, Lg2, Ls2 and Ld2, each the bounding box of its drawn cell (section Coils)
-     - 108731
+     - 109908
 
 Not drawn yet: the DC block, coupling, bypass and decoupling capacitors of the core (cap_cmim, about 24700 um2 at 1.5 fF/um2), the two ESD diodes, and the wiring between the leaves (estimated as capacitors in the core netlist, and the CG gate wiring as an inductance). The leaves, those capacitors and the coils add up to about 0.15 mm2 for the IP with its coils, before the ESD diodes, the wiring and the spacing that the coils need from each other and from the core.
 

@@ -150,8 +150,8 @@ The signed-off drawn core was read as netlists, schematics, layout scripts and r
    * - 22
      - The low-gain range is usable near 6 GHz only. Its step was 21.8 and 19.6 dB at 3.1 and 8.0 GHz at tt.
      - medium
-     - Open. On this revision the step is 22.8 dB at 3.1 GHz and 19.2 dB at 8.0 GHz at tt, against 10.4 dB at 6 GHz.
-     - sp bench figures step_3g1_db and step_8g_db
+     - Most of the step moved into the CS mirror (18 of 104 units in low gain, with a two-finger replica for matching), and the rppd shunt is about 333 ohm behind the DC block, whose bottom plate sits on X so that the open switch leaves no loss at X in high gain. Ld1 grew to 4.63 nH to keep both tanks at one centre. The step at the centres of UWB channels 2, 5 and 9 is 8.39 to 11.23 dB over the four corners (8.80, 9.76 and 10.81 dB at tt), and the step at 6 GHz stays 8.23 to 9.68 dB over every corner's ten mismatch samples. The low-gain noise figure is at most 7.27 dB (ss_hot). Three attempts are in the design failure notes.
+     - sp bench rows step_ch2, step_ch5 and step_ch9 at every corner, and gain_step_mismatch; noise bench figures nf_lg_ch2_db, nf_lg_ch5_db and nf_lg_ch9_db
    * - 23
      - The model holds at 6 GHz only. Over the band its S21 was off by up to 0.77 dB and its phase by up to 19 degrees.
      - medium
@@ -161,7 +161,7 @@ The signed-off drawn core was read as netlists, schematics, layout scripts and r
 Review of the retuned interstage
 --------------------------------
 
-The revision with both tanks at one centre, coils with a drawn coil's DC resistance, the DC block at RFIN and the damped CG gate was reviewed again on copies of its sign-off decks, together with the run time of its CI. Findings 24 to 29 are repaired on this revision, and 30 and 31 are open. Unless a row says otherwise, the figures of the fixes come from ``signoff run signoff/lna.toml`` on a clean clone of this revision.
+The revision with both tanks at one centre, coils with a drawn coil's DC resistance, the DC block at RFIN and the damped CG gate was reviewed again on copies of its sign-off decks, together with the run time of its CI. Findings 24 to 30 are repaired and 31 is partly repaired. Unless a row says otherwise, the figures of the fixes come from ``signoff run signoff/lna.toml`` on a clean clone of the revision that repaired them, and the later rework of the gain step (finding 22) moved some of them by a few tenths of a dB.
 
 .. list-table::
    :header-rows: 1
@@ -216,7 +216,7 @@ The revision with both tanks at one centre, coils with a drawn coil's DC resista
 Recorded runs
 -------------
 
-Finding 11 is covered by a run outside CI, ``make open-pins``, which powers the IP up with PD and GAIN undriven (200 fF of board trace on each) and reads the bench 380 to 400 ns later, on the extracted core. At tt it gave PD at 1.15 V and GAIN at 1.15 V, so the IP is powered down, with a supply current of 0.58 uA, all three bias lines under 30 uV and the IREF pin at 34 mV. On the revision with the drawn coils it gave the same levels and 0.57 uA.
+Finding 11 is covered by a run outside CI, ``make open-pins``, which powers the IP up with PD and GAIN undriven (200 fF of board trace on each) and reads the bench 380 to 400 ns later, on the extracted core. At tt it gave PD at 1.15 V and GAIN at 1.15 V, so the IP is powered down, with a supply current of 0.58 uA, all three bias lines under 30 uV and the IREF pin at 34 mV. On the revision with the drawn coils it gave the same levels and 0.57 uA, and on the revision with the reworked gain step PD at 1.15 V, GAIN at 1.15 V and 0.59 uA.
 
 The redrawn schematics of finding 16 were checked against the first cut by netlisting the first cut's schematics again with xschem and comparing sorted device lines, with each finger array folded into one line. 41 device lines are identical. The others differ only by the repairs.
 
@@ -225,11 +225,11 @@ The redrawn schematics of finding 16 were checked against the first cut by netli
 - Rd2 is 1.2 um long in place of 2.73 um, for the low-gain linearity.
 - In lna_bias the cascodes of the reference and of both CS copies are gone, the reference is a diode, the gain switch drives the switched CS copy's gate (pgate_gain in place of pcas_gain), the CG copy has 41 fingers in place of 46, the CG replica is 2.5 um wide, the follower replica 3 um, and R_pcas is 37 um long (finding 14).
 
-Finding 19 is covered by ``make grounded-antenna``, which runs the sp and power benches at tt with a 22 nH shunt coil (1 ohm at DC) from RFIN to ground. It gave S11 of -9.88 dB (high gain) and -10.10 dB (low gain), a high-gain S21 minimum of 16.89 dB, a step of 10.37 dB and a supply power of 14.34 mW, the same as without the coil, since the DC block keeps the coil off the CG bias. On the revision with the drawn coils and the ESD diodes it gave S11 of -10.20 and -9.18 dB, an S21 minimum of 16.46 dB, a step of 10.39 dB and 14.35 mW.
+Finding 19 is covered by ``make grounded-antenna``, which runs the sp and power benches at tt with a 22 nH shunt coil (1 ohm at DC) from RFIN to ground. It gave S11 of -9.88 dB (high gain) and -10.10 dB (low gain), a high-gain S21 minimum of 16.89 dB, a step of 10.37 dB and a supply power of 14.34 mW, the same as without the coil, since the DC block keeps the coil off the CG bias. On the revision with the drawn coils and the ESD diodes it gave S11 of -10.20 and -9.18 dB, an S21 minimum of 16.46 dB, a step of 10.39 dB and 14.35 mW. On the revision with the reworked gain step it gave -10.19 and -9.94 dB, 16.39 dB, 9.11 dB and 14.49 mW.
 
-Finding 20 is also covered by ``make kick-wiring``, the kick bench with 0.3 nH of CG gate wiring in place of the drawn estimate. The kick decayed by 122.4 dB at tt and 125.4 dB at ss_cold, and on the revision with the drawn coils by 119.5 dB at tt and 121.9 dB at ss_cold. The planted fault cg_gate_damping, which leaves the gate loop undamped, grew the kick by 11.6 dB at tt and 13.8 dB at ff_cold and decayed it by only 11.6 dB at ss_cold, with 0.1 nH, in the faults of an earlier sign-off run. At ss_hot it still decayed by 124 dB. Since finding 27 the fault is caught by the gate-wiring mu row, and the kick is no longer run on it.
+Finding 20 is also covered by ``make kick-wiring``, the kick bench with 0.3 nH of CG gate wiring in place of the drawn estimate. The kick decayed by 122.4 dB at tt and 125.4 dB at ss_cold, on the revision with the drawn coils by 119.5 dB at tt and 121.9 dB at ss_cold, and on the revision with the reworked gain step by 118.8 dB at tt and 121.1 dB at ss_cold. The planted fault cg_gate_damping, which leaves the gate loop undamped, grew the kick by 11.6 dB at tt and 13.8 dB at ff_cold and decayed it by only 11.6 dB at ss_cold, with 0.1 nH, in the faults of an earlier sign-off run. At ss_hot it still decayed by 124 dB. Since finding 27 the fault is caught by the gate-wiring mu row, and the kick is no longer run on it.
 
-After the change of finding 18, ``make two-tone`` read an IIP3 of -2.91 dBm at tt in the low-gain range on the extracted transistors (slope 2.98), beside -3.50 dBm from the model in the sign-off run. On the revision with the drawn coils it read -2.50 dBm (slope 2.98), beside -3.07 dBm from the model.
+After the change of finding 18, ``make two-tone`` read an IIP3 of -2.91 dBm at tt in the low-gain range on the extracted transistors (slope 2.98), beside -3.50 dBm from the model in the sign-off run. On the revision with the drawn coils it read -2.50 dBm (slope 2.98), beside -3.07 dBm from the model. On the revision with the reworked gain step it read -6.75 dBm (slope 2.35), beside -3.20 dBm from the model, which is open and listed in signoff/pending.
 
 Finding 21 is covered by a fresh clone of this revision with an empty HOME, which ran ``python3 -m pip install -r requirements.txt`` and ``make sp`` in 85 s and printed the S-parameter and noise figures at tt.
 

@@ -181,7 +181,43 @@ The high-gain S21 peaks near 3.3 GHz, at the lower split peak, and dips near 5 G
 Planted CS load fault no longer caught
 --------------------------------------
 
-The planted fault cs_load_length draws Rd2 1.6 um long in place of 1.2 um, in the schematic and the layout alike. On the revision before the coils were drawn it took the model's low-gain IIP3 at tt to -5.31 dBm, under the -5 dBm limit. With Ls2 at 0.352 nH the low-gain S21 at 6 GHz is about 0.4 dB lower, the IIP3 at tt was -3.07 dBm, and the fault took it to -4.83 dBm, which meets the limit (faults of the clean-clone sign-off run). The model fitted over the band reads -2.67 dBm, and -4.70 dBm with the fault (model bench at tt on a patched copy). The patch stays as it is and the miss is listed in signoff/pending, so the LNA's sign-off ends OPEN.
+The planted fault cs_load_length draws Rd2 1.6 um long in place of 1.2 um, in the schematic and the layout alike. On the revision before the coils were drawn it took the model's low-gain IIP3 at tt to -5.31 dBm, under the -5 dBm limit. With Ls2 at 0.352 nH the low-gain S21 at 6 GHz is about 0.4 dB lower, the IIP3 at tt was -3.07 dBm, and the fault took it to -4.83 dBm, which meets the limit (faults of the clean-clone sign-off run). The model fitted over the band read -2.67 dBm, and -4.70 dBm with the fault (model bench at tt on a patched copy). Since the gain step was reworked (Low-gain step across the UWB channels) the fault moves the IIP3 the other way, from -3.20 to -1.76 dBm at tt, while both ranges gain about 1.8 dB (faults of the sign-off run). The patch stays as it is and the miss is listed in signoff/pending, so the LNA's sign-off ends OPEN. A second planted fault, cs_low_units, draws the CS mirror's always-on part with 14 units in place of 18 and takes the model's low-gain IIP3 at tt to -6.58 dBm, which the IIP3 row catches.
+
+Low-gain step across the UWB channels
+-------------------------------------
+
+The low-gain range used to be usable near 6 GHz only. Its step met the row at 6 GHz (10.4 dB at tt) but grew to 14.9, 12.6 and 18.6 dB at the centres of UWB channels 2, 5 and 9, because the 57 ohm shunt pulled X under the CS input resistance and merged the two conjugate-match peaks. The CS mirror step alone is nearly flat (4.6 dB), so we moved most of the step into the mirror and made the shunt lighter. Each attempt below was a scratch sweep at tt and then at the other corners, on a copy of the sign-off deck with the extracted leaves edited by hand (shunt length, switch fingers, mirror units), unless it says otherwise.
+
+1. A lighter rppd shunt in the old order (R_shunt on X, the DC block's bottom plate on the switch), 2.5 um wide, with the CS at 10 of 52 mirror units in low gain. The step came to 9.57, 9.60 and 11.71 dB at tt, but 12.32 dB on channel 9 at ff_cold. In high gain the switch is open, and X then sees the tail (72 fF of switch, bottom plate and wiring) through R_shunt. With a few ohms in front that is a plain capacitance, but with 250 ohm it is a loss, which took the high-gain S21 minimum from 16.42 to 14.86 dB at tt. A 6-finger switch cut that loss (16.09 dB) but would have sat far over the gain switch's 30 ohm row, and a 16-finger switch raised the noise figure at ss_hot from 4.57 to 4.79 dB.
+2. The shunt at the CS gate (G2) in place of X. Its step was flat (9.70, 8.72 and 8.86 dB at tt with about 600 ohm and 10 of 52 units), because a shunt there weighs on the lower peak while one at X weighs on the upper. But its off-state capacitance detuned the series tank, high-gain S21 fell to 14.9 dB and S11 to -9.6 dB, and Lg2 would have had to be redrawn, so it was set aside. The reversed order at X (block, switch, then R_shunt to ground) kept the high gain whole but gave 14 dB on channel 9, since the tail's capacitance bypasses R_shunt at 8 GHz.
+3. The block's bottom plate on X and R_shunt between its top plate and the switch. The plate's 22 fF to substrate now loads the tank directly as a lossless capacitance, and only the switch's own off capacitance sits behind R_shunt. With R_shunt 2.5 by 3.5 um (about 333 ohm), a 16-finger switch (15 to 24 ohm, gain switch bench) and the CS at 9 of 52 units, the scratch runs gave steps of 8.66 to 11.58 dB over the three centres and four corners, a noise figure of 4.47 dB at ss_hot and a model IIP3 of -2.95 dBm at tt.
+
+The sign-off sp bench at ss_hot then showed the gain_step_mismatch row missed: 7.76 to 9.61 dB over its ten samples (8.69 dB without mismatch). At 17 % of its high-gain current the CS runs at a high gm/I, so the threshold mismatch of its replica, one 2 um finger, moves the low-gain current by several per cent. A replica of two fingers with twice the mirror current (18 of 104 units in low gain, R_cs halved) gave 8.30 to 9.34 dB in ten scratch samples at ss_hot, and one of four fingers 8.35 to 9.14 dB. The four-finger replica doubled the bias cell (11198 um2) and its block bench failed at ss_cold (time step too small), so the two-finger one is built. 17 of 104 units would add 0.3 dB to every step but takes the model's low-gain IIP3 from -2.96 to -4.03 dBm at tt, so the CS stays at 18.
+
+The lighter load on X raised the CG tank, and the tank ratio missed at ss_cold (1.051). Ld1 is drawn 123 um in place of 118.5 um (4.63 nH), which puts the ratio at 0.987 to 1.010 over the corners (tank bench).
+
+As built, the sp bench of each corner (``signoff sim``, the decks of the sign-off run) gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Step at channels 2 / 5 / 9 (dB)
+     - 8.80 / 9.76 / 10.81
+     - 8.39 / 9.37 / 10.13
+     - 8.50 / 9.77 / 10.90
+     - 8.81 / 9.73 / 11.23
+   * - Step at 6 GHz, ten mismatch samples (dB)
+     - 8.65 to 9.56
+     - 8.23 to 9.27
+     - 8.43 to 9.68
+     - 8.59 to 9.47
+
+The thinnest margins are the step's 0.23 dB at ss_hot under mismatch and channel 2's 0.39 dB at ss_hot. The low-gain noise figure fell from 10.5 to 12.9 dB to 4.6 to 7.3 dB over the corners, since the lighter shunt adds less noise at X.
 
 Corner parameters in the command benches
 ----------------------------------------
@@ -201,10 +237,10 @@ The budgets of the architecture were targets for the first cut. The circuit diff
      - Circuit
    * - CG, CS, follower current at tt
      - 4.0, 3.5, 4.5 mA
-     - 4.3, 3.8, 3.5 mA (the last with the bias block's 0.36 mA, 3.8 mA together)
+     - 4.3, 3.8, 3.5 mA (the last with the bias block's 0.49 mA, 4.0 mA together)
    * - Supply power at tt
      - 14.9 mW
-     - 14.3 mW
+     - 14.5 mW
    * - Ls1 and its DC drop
      - 50 to 90 mV
      - 6.0 nH behind a 10 pF DC block, 4.3 ohm at DC, 19 mV at tt
@@ -213,10 +249,10 @@ The budgets of the architecture were targets for the first cut. The circuit diff
      - near 5.4 GHz for both tanks, because a lower centre brought the upper peak in to 7 GHz and cost the 8 GHz edge
    * - Low-gain CS current
      - half
-     - 0.4 of the high-gain current
+     - 18 of 104 mirror units, 0.17 of the high-gain current
    * - Total shunt Rsh at tt
      - not set
-     - about 57 ohm, with a 2 pF block and a 44 um switch
+     - about 350 ohm, a 333 ohm rppd behind the 2 pF block, with a 32 um switch
    * - Cascode gate of M2c
      - from the bias block
      - VDD through 5.6 kohm, decoupled in the core, because the bias block has no headroom for it

@@ -20,27 +20,29 @@ The datasheet, doc/datasheet.rst, states every figure with its source, the plots
 | Figure | Limit | tt | ss_hot | ss_cold | ff_cold | Status |
 |---|---|---|---|---|---|---|
 | S21 minimum, 3.1 to 8.0 GHz, high gain (dB) | at least 10 | 16.4 | 13.6 | 16.9 | 18.1 | met |
-| S11 maximum over the band, high gain (dB) | at most -7 | -9.97 | -11.47 | -9.99 | -8.80 | met |
-| S11 maximum over the band, low gain (dB) | at most -7 | -8.97 | -9.98 | -9.15 | -8.09 | met |
-| Gain step at 6 GHz (dB) | 8 to 12 | 10.4 | 9.6 | 9.6 | 10.5 | met |
-| Noise figure maximum, 3.1 to 8.0 GHz, high gain (dB) | at most 5.0 | 3.44 | 4.57 | 2.91 | 2.60 | met |
-| Rollett K minimum, 0.1 to 30 GHz, high / low gain | above 1 | 6.3 / 74 | 11 / 111 | 6.8 / 98 | 3.9 / 53 | met |
+| S11 maximum over the band, high gain (dB) | at most -7 | -9.96 | -11.45 | -9.98 | -8.79 | met |
+| S11 maximum over the band, low gain (dB) | at most -7 | -9.72 | -11.17 | -9.79 | -8.57 | met |
+| Gain step at 6 GHz (dB) | 8 to 12 | 9.1 | 8.8 | 9.1 | 9.0 | met |
+| Gain step at UWB channels 2 / 5 / 9 (dB) | 8 to 12 | 8.8 / 9.8 / 10.8 | 8.4 / 9.4 / 10.1 | 8.5 / 9.8 / 10.9 | 8.8 / 9.7 / 11.2 | met |
+| Noise figure maximum, 3.1 to 8.0 GHz, high gain (dB) | at most 5.0 | 3.45 | 4.55 | 2.93 | 2.64 | met |
+| Rollett K minimum, 0.1 to 30 GHz, high / low gain | above 1 | 6.5 / 54 | 11 / 79 | 7.1 / 58 | 4.0 / 39 | met |
 | \|delta\| maximum, 0.1 to 30 GHz, high / low gain | below 1 | 0.980 / 0.980 | 0.973 / 0.973 | 0.978 / 0.978 | 0.986 / 0.986 | met |
-| Supply power, high gain (mW) | at most 17 at tt | 14.4 | 11.7 | 11.4 | 17.2 | met (tt only) |
-| Transient gain at 6 GHz after PD release (dB) | at least 10 | 17.3 | 15.1 | 17.6 | 18.6 | met |
-| IIP3 at 6 GHz, low gain, model (dBm) | at least -5 at tt | -2.7 | -2.7 | -4.9 | -3.0 | met (tt only) |
-| Model against transistors, S21 at 6 GHz (dB) | at most 1 | 0.07 | 0.14 | 0.13 | 0.09 | met |
+| Supply power, high gain (mW) | at most 17 at tt | 14.5 | 11.9 | 11.1 | 17.4 | met (tt only) |
+| Transient gain at 6 GHz after PD release (dB) | at least 10 | 17.1 | 14.9 | 16.9 | 18.5 | met |
+| IIP3 at 6 GHz, low gain, model (dBm) | at least -5 at tt | -3.2 | -2.1 | -2.4 | -2.6 | met (tt only) |
+| Model against transistors, S21 at 6 GHz (dB) | at most 1 | 0.12 | 0.20 | 0.20 | 0.09 | met |
+| Model against transistors, S21 over 3.1 to 8.0 GHz (dB) | at most 0.5 | 0.30 | 0.41 | 0.41 | 0.45 | met |
 | IREF pin voltage (V) | at most 0.85 | 0.43 | 0.47 | 0.48 | 0.40 | met |
-| Smallest vds less vdsat, conducting MOS (mV) | at least 50 | 119 | 79 | 82 | 126 | met |
-| Tank ratio, CG over series (interstage cut at Cc) | 0.95 to 1.05 | 0.984 | 0.971 | 0.994 | 0.997 | met |
+| Smallest vds less vdsat, conducting MOS (mV) | at least 50 | 119 | 79 | 83 | 126 | met |
+| Tank ratio, CG over series (interstage cut at Cc) | 0.95 to 1.05 | 0.997 | 0.987 | 1.010 | 1.007 | met |
 | Kick decay, first to last ns of 10 ns (dB) | at least 20 | 118 | 119 | 120 | 116 | met |
-| Rollett K minimum, 30 to 100 GHz, high / low gain | above 1 | 2.3e5 / 3.0e5 | 3.0e5 / 4.0e5 | 2.7e5 / 3.6e5 | 1.8e5 / 2.4e5 | met |
-| \|delta\| maximum, 30 to 100 GHz, high / low gain | below 1 | 0.906 / 0.905 | 0.907 / 0.906 | 0.908 / 0.907 | 0.907 / 0.905 | met |
-| mu minimum, 0.1 to 100 GHz, CG gate wiring 0.1 nH, high / low gain | above 1 | 1.005 / 1.005 | 1.006 / 1.006 | 1.006 / 1.006 | 1.004 / 1.004 | met |
-| Noise figure at tt, stretch (dB) | at most 4.0 | 3.44 | | | | met (stretch) |
-| S11 at tt, stretch, high / low gain (dB) | at most -10 | -9.97 / -8.97 | | | | missed (stretch) |
+| Rollett K minimum, 30 to 100 GHz, high / low gain | above 1 | 2.0e5 / 4.0e5 | 2.6e5 / 5.6e5 | 2.3e5 / 5.2e5 | 1.6e5 / 3.0e5 | met |
+| \|delta\| maximum, 30 to 100 GHz, high / low gain | below 1 | 0.909 / 0.909 | 0.909 / 0.909 | 0.911 / 0.911 | 0.910 / 0.909 | met |
+| mu minimum, 0.1 to 100 GHz, CG gate wiring 0.1 nH, high / low gain | above 1 | 1.005 / 1.005 | 1.006 / 1.006 | 1.006 / 1.006 | 1.0035 / 1.0035 | met |
+| Noise figure at tt, stretch (dB) | at most 4.0 | 3.45 | | | | met (stretch) |
+| S11 at tt, stretch, high / low gain (dB) | at most -10 | -9.96 / -9.72 | | | | missed (stretch) |
 
-The IREF, headroom, tank, kick, 30 to 100 GHz and gate-wiring mu rows are the project's own. The mu rows run the sp bench with the CG gate wiring at the kick bench's margin, twice the drawn estimate and at least 0.1 nH. Their lowest mu sits at 0.1 GHz, where the coupling capacitors reflect nearly all of the signal at both ports, and above 30 GHz mu stays at 1.042 to 1.049. With the gate damping shorted, mu falls to -1.16 near 46 GHz at tt (Planted faults). The headroom row takes vds less vdsat of every MOS that carries more than 0.2 uA, from a transient 370 ns after PD release, and the bench names the device that sets it (MP_sf, the follower line's PMOS copy, at ss_hot). Ten mismatch samples at tt give a high-gain S21 minimum of 16.24 to 16.97 dB and a gain step of 10.10 to 10.70 dB. The stretch S11 rows miss -10 dB at tt by 0.03 dB in high gain and 1.03 dB in low gain, because of the ESD diodes and of Ls1's drawn capacitance with M1's current restored (design failure notes). They gate nothing and are listed in signoff/pending.
+The channel step, model band, IREF, headroom, tank, kick, 30 to 100 GHz and gate-wiring mu rows are the project's own. The mu rows run the sp bench with the CG gate wiring at the kick bench's margin, twice the drawn estimate and at least 0.1 nH. Their lowest mu sits at 0.1 GHz, where the coupling capacitors reflect nearly all of the signal at both ports, and above 30 GHz mu stays at 1.042 to 1.049. With the gate damping shorted, mu falls to -1.16 near 46 GHz at tt (Planted faults). The headroom row takes vds less vdsat of every MOS that carries more than 0.2 uA, from a transient 370 ns after PD release, and the bench names the device that sets it (MP_sf, the follower line's PMOS copy, at ss_hot). Ten mismatch samples at tt give a high-gain S21 minimum of 16.02 to 16.71 dB and a gain step of 8.65 to 9.56 dB. The stretch S11 rows miss -10 dB at tt by 0.04 dB in high gain and 0.28 dB in low gain, because of the ESD diodes and of Ls1's drawn capacitance with M1's current restored (design failure notes). They gate nothing and are listed in signoff/pending.
 
 ### The interstage
 
@@ -48,41 +50,41 @@ Both tanks sit near 5.4 GHz. The tank bench (`python3 -m lna.tank`) cuts Cc from
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| CG tank, series tank (GHz) | 5.38, 5.46 | 5.30, 5.46 | 5.38, 5.41 | 5.46, 5.48 |
-| R1, R2 (ohm) | 690, 57 | 609, 57 | 770, 50 | 792, 57 |
-| Q1, Q2 | 4.6, 3.3 | 4.1, 3.3 | 5.3, 3.8 | 5.4, 3.4 |
-| Split peaks, predicted (GHz) | 3.59, 8.17 | 3.56, 8.12 | 3.58, 8.13 | 3.63, 8.23 |
-| Split peaks, simulated (GHz) | 3.54, 7.68 | 3.50, 7.64 | 3.52, 7.68 | 3.56, 7.74 |
-| Fraction of available power at the peaks | 0.98, 0.84 | 0.95, 0.87 | 0.98, 0.86 | 0.99, 0.82 |
-| Transfer at the centre (dB) | -5.6 | -5.2 | -6.5 | -6.1 |
+| CG tank, series tank (GHz) | 5.45, 5.46 | 5.38, 5.46 | 5.46, 5.41 | 5.51, 5.48 |
+| R1, R2 (ohm) | 623, 57 | 556, 57 | 677, 50 | 706, 57 |
+| Q1, Q2 | 3.8, 3.3 | 3.3, 3.3 | 4.1, 3.8 | 4.3, 3.4 |
+| Split peaks, predicted (GHz) | 3.55, 8.39 | 3.51, 8.36 | 3.53, 8.36 | 3.58, 8.43 |
+| Split peaks, simulated (GHz) | 3.48, 7.86 | 3.46, 7.82 | 3.46, 7.86 | 3.52, 7.90 |
+| Fraction of available power at the peaks | 0.96, 0.93 | 0.93, 0.95 | 0.97, 0.95 | 0.98, 0.92 |
+| Transfer at the centre (dB) | -5.3 | -4.9 | -6.0 | -5.7 |
 
-The lower peak agrees within 2 %. The upper one sits 6 % under the prediction, because Q1 exceeds Q2 and Section III's conjugate match needs them equal, and because the coils' inductance falls by about 6 % from 3 to 8 GHz. The CS stage's gain is highest at the lower peak, so the high-gain S21 peaks there (21.6 dB at tt) and is flatter above (16.4 to 18.3 dB from 4 to 8 GHz). The sp bench prints the ripple over the band and within UWB channels 1, 2, 5 and 9 from a 20 MHz sweep, 5.15 dB and 1.94, 2.07, 0.47 and 2.70 dB at tt (the datasheet has every corner).
+The lower peak agrees within 2 %. The upper one sits 6 % under the prediction, because Q1 exceeds Q2 and Section III's conjugate match needs them equal, and because the coils' inductance falls by about 6 % from 3 to 8 GHz. The CS stage's gain is highest at the lower peak, so the high-gain S21 peaks there (21.4 dB at tt) and is flatter above. The sp bench prints the ripple over the band and within UWB channels 1, 2, 5 and 9 from a 20 MHz sweep, 5.08 dB and 2.08, 1.87, 0.23 and 1.88 dB at tt (the datasheet has every corner).
 
 Other figures of the same run:
 
 | Figure | tt | ss_hot | ss_cold | ff_cold |
 |---|---|---|---|---|
-| S21 at 6 GHz, high / low gain (dB) | 17.3 / 6.9 | 15.1 / 5.5 | 17.7 / 8.1 | 18.6 / 8.1 |
-| Low-gain S21 at 3.1 / 8.0 GHz (dB) | -0.7 / -2.2 | -1.8 / -3.1 | -0.3 / -1.4 | 0.3 / -1.5 |
-| Gain step at 3.1 / 8.0 GHz (dB) | 20.0 / 18.6 | 18.3 / 16.7 | 19.3 / 18.3 | 21.0 / 20.0 |
-| S21 maximum over the band, high gain (dB) | 21.5 | 18.7 | 21.9 | 23.7 |
-| Band where high-gain S21 is 10 dB or more (GHz) | 2.60 to 8.88 | 2.73 to 8.52 | 2.64 to 8.84 | 2.53 to 9.13 |
-| mu minimum, 30 to 100 GHz, high / low gain | 1.046 / 1.046 | 1.043 / 1.043 | 1.045 / 1.045 | 1.049 / 1.049 |
-| CG current, in Ls1 (mA) | 4.30 | 3.93 | 3.92 | 4.70 |
-| CS current, in Ls2 (mA) | 3.79 | 3.37 | 3.21 | 4.23 |
-| Follower and bias current, the rest (mA) | 3.87 | 3.58 | 3.46 | 4.12 |
+| S21 at 6 GHz, high / low gain (dB) | 17.1 / 8.0 | 14.9 / 6.2 | 17.5 / 8.4 | 18.4 / 9.4 |
+| Low-gain S21 at 3.1 / 8.0 GHz (dB) | 5.4 / 5.6 | 3.7 / 3.5 | 5.4 / 6.0 | 6.6 / 7.1 |
+| Gain step at 3.1 / 8.0 GHz (dB) | 14.6 / 10.8 | 13.4 / 10.1 | 14.3 / 10.9 | 15.4 / 11.2 |
+| S21 maximum over the band, high gain (dB) | 21.4 | 18.5 | 21.7 | 23.7 |
+| Band where high-gain S21 is 10 dB or more (GHz) | 2.55 to 9.03 | 2.68 to 8.65 | 2.59 to 9.01 | 2.49 to 9.29 |
+| mu minimum, 30 to 100 GHz, high / low gain | 1.046 / 1.046 | 1.042 / 1.043 | 1.045 / 1.045 | 1.048 / 1.049 |
+| CG current, in Ls1 (mA) | 4.30 | 3.93 | 3.91 | 4.70 |
+| CS current, in Ls2 (mA) | 3.79 | 3.35 | 2.83 | 4.23 |
+| Follower and bias current, the rest (mA) | 3.99 | 3.69 | 3.56 | 4.25 |
 | M1 source DC level, behind the DC block (mV) | 19 | 21 | 14 | 17 |
-| Supply current in power-down, reference off (uA) | 7.5 | 8.2 | 7.8 | 6.2 |
+| Supply current in power-down, reference off (uA) | 7.6 | 8.3 | 7.9 | 6.2 |
 
-The low-gain range is narrow-band. Its S21 peaks near 5.5 GHz, where the step row at 6 GHz holds, and the step grows to 17 to 21 dB at the band edges, because the shunt at X pulls the CG tank's resistance under the CS input resistance and the two conjugate-match peaks merge. The supply power of 17.2 mW at ff_cold is at 1.32 V, and the limit applies at 1.2 V and tt.
+The low-gain range covers UWB channels 2, 5 and 9. Most of its step is in the CS mirror (18 of 104 units stay on), and the rppd shunt at X is light enough to keep the two conjugate-match peaks apart, so the step stays at 8.4 to 11.2 dB at the three channel centres over the corners. It grows to 13 to 15 dB at 3.1 GHz, below channel 1. The datasheet's section For system designers gives the gain, noise figure, group delay and match of both ranges on each channel. The supply power of 17.4 mW at ff_cold is at 1.32 V, and the limit applies at 1.2 V and tt.
 
-The IIP3 row is judged on the Verilog-A model (models/lna.va), whose parameters the model bench fits at each corner from simulations of the extracted blocks. Its two-tone at tt reads -2.7 dBm, and the same two-tone on the extracted transistors (`make two-tone`) reads -2.5 dBm. The limit applies at tt only, and the model reads -4.9 dBm at ss_cold. The bench fits the model over 3.1 to 8.0 GHz, and at every corner its S21 stays within 0.46 dB of the transistors' over the band in both ranges (datasheet, section The model).
+The IIP3 row is judged on the Verilog-A model (models/lna.va), whose parameters the model bench fits at each corner from simulations of the extracted blocks. Its two-tone at tt reads -3.2 dBm. The same two-tone on the extracted transistors (`make two-tone`) read -2.5 dBm on the revision before the gain step was reworked, and has not been run on this one. The limit applies at tt only, and the model reads -2.1 to -2.6 dBm at the other corners. The bench fits the model over 3.1 to 8.0 GHz, and at every corner its S21 stays within 0.45 dB of the transistors' over the band in both ranges, a project row (datasheet, section The model).
 
 ### Coils, input and gate damping
 
 Each coil is a square TopMetal2 spiral with a TopMetal1 underpass, drawn by layout/lna_coil.tcl from its own line in netlist/lna_top.spice into build/gds/coils/. The lumped model in models/coils.lib takes its inductance from the modified Wheeler formula, its DC resistance from the drawn trace and its substrate capacitance from the kit's extraction coefficients, all from the same turns, width, spacing and outer side, and a two-section skin ladder brings the loss to Q = 10 at 6 GHz and 27 C. tests/test_coils.py extracts each drawn coil with Magic and holds the model's capacitance within 20 % of it (the model reads 7 to 14 % under). The compact coils have 11 to 14 fF per nH. Ls1 is drawn 8 um wide (4.35 ohm) because M1's current flows through it and the CG replica copies no coil drop. The datasheet's section Coils lists each coil's size, trace, inductance, resistance and capacitance.
 
-The kit's 2 kV ESD diodes sit on RFIN, and a 10 pF DC block of two cap_cmim units sits in the core between them and M1's source, with Ls1 on the source side, so the port takes a DC-grounded antenna, a balun or an ESD shunt coil. The match is made for a port at RFIN with no bond wire. The sp bench also prints S11 behind 0.5 and 1 nH of bond wire with a 50 fF pad: with 1 nH it is -6.0 dB in high gain and -4.8 dB in low gain at tt, and a 0.35 pF shunt capacitor across the port at the board end of the wire brings it to -11.9 and -10.5 dB at tt and under -9.2 dB at every corner (datasheet, section Bond wire). The 5 pF CG gate bypass sits in lna_cg beside M1, its bottom plate on M1's guard ring, behind a 4 ohm rsil gate resistor. The drawn run from the farthest gate finger to the bypass is about 35 um, which the core netlist carries as 0.035 nH between M1's gate bus and the resistor (extraction carries no inductance). The kick bench doubles that estimate and takes at least 0.1 nH.
+The kit's 2 kV ESD diodes sit on RFIN, and a 10 pF DC block of two cap_cmim units sits in the core between them and M1's source, with Ls1 on the source side, so the port takes a DC-grounded antenna, a balun or an ESD shunt coil. The match is made for a port at RFIN with no bond wire. The sp bench also prints S11 behind 0.5 and 1 nH of bond wire with a 50 fF pad: with 1 nH it is -5.9 dB in high gain and -5.6 dB in low gain at tt, and a 0.35 pF shunt capacitor across the port at the board end of the wire brings it to -12.3 and -11.0 dB at tt and under -9.8 dB at every corner (datasheet, section Bond wire). The 5 pF CG gate bypass sits in lna_cg beside M1, its bottom plate on M1's guard ring, behind a 4 ohm rsil gate resistor. The drawn run from the farthest gate finger to the bypass is about 35 um, which the core netlist carries as 0.035 nH between M1's gate bus and the resistor (extraction carries no inductance). The kick bench doubles that estimate and takes at least 0.1 nH.
 
 ### Area
 
@@ -93,10 +95,10 @@ The five leaves are drawn, each signed off in its own configuration (signoff/lna
 | lna_cg | M1, two mirrored halves of 26 fingers, its 5 pF gate bypass and 4 ohm gate resistor | 5590 | gm + gmb 36.3 mS at 4.3 mA (min 28), ss_hot |
 | lna_cs | M2 under M2c, Rd2, the gate and cascode feeds | 769 | gain into 200 ohm 4.3 dB (min 3.3), ss_cold |
 | lna_sf | M3 over M4 | 560 | gain into 50 ohm -7.35 dB (min -8), ss_cold |
-| lna_gsw | Rsh, its 2 pF block, the switch and its gate filter | 3871 | switch on-resistance 20.8 ohm (max 30), ss_hot |
-| lna_bias | mirrors, replicas, power-down and gain logic | 5715 | CG current 3.93 to 4.71 mA (3.85 to 4.75) |
-| core | the leaves, plus 24700 um2 of cap_cmim DC block, coupling, bypass and decoupling capacitors and the two ESD diodes, which are not drawn yet | 16505 drawn | |
-| coils | Ls1, Ld1, Lg2, Ls2 and Ld2, each the bounding box of its drawn cell | 108731 | |
+| lna_gsw | Rsh, its 2 pF block, the switch and its gate filter | 3705 | switch on-resistance 23.7 ohm (max 30), ss_hot |
+| lna_bias | mirrors, replicas, power-down and gain logic | 7517 | CG current 3.93 to 4.71 mA (3.85 to 4.75) |
+| core | the leaves, plus 24700 um2 of cap_cmim DC block, coupling, bypass and decoupling capacitors and the two ESD diodes, which are not drawn yet | 18141 drawn | |
+| coils | Ls1, Ld1, Lg2, Ls2 and Ld2, each the bounding box of its drawn cell | 109908 | |
 
 The coils sit outside the core, and with them the IP covers about 0.15 mm2 before the wiring and the spacing between coils. The layout pictures are doc/layout_CELL.png, written by `make layout-png`, and Ld1 is doc/layout_lna_ld1.png.
 
@@ -113,7 +115,7 @@ The whole test, which netlists the schematics, draws the five leaves, runs the p
 
     make check
 
-`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. On this revision each leaf ends SIGNOFF PASS and the LNA ends SIGNOFF OPEN, because the planted fault cs_load_length is no longer caught (Planted faults) and is listed in signoff/pending. The list also holds the two missed stretch S11 rows, which gate nothing, and the noise figure of one crossing outside the locked corners. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. `make check` prints the wall time and the CPU time (user plus system) of the sign-off after the last verdict, and `.ci/run` prints its own wall time. For this revision a clean clone with an empty HOME ran `.ci/run` in 771 s wall on 8 cores, and its sign-off of the LNA and the five leaves took 737 s wall and 66 CPU-minutes (3933 s user, 43 s system), so a 2-core machine, which was not tried, would need roughly 35 minutes. No bench takes more than about 2 minutes a corner.
+`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. On this revision each leaf ends SIGNOFF PASS and the LNA ends SIGNOFF OPEN, because the planted fault cs_load_length is not caught (Planted faults) and is listed in signoff/pending. The planted fault cs_low_units is caught by the model's IIP3 row, so a circuit fault that moves a figure of the model is caught. The list also holds the two missed stretch S11 rows, which gate nothing, and the noise figure of one crossing outside the locked corners. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. `make check` prints the wall time and the CPU time (user plus system) of the sign-off after the last verdict, and `.ci/run` prints its own wall time. For this revision a clean clone with an empty HOME ran `.ci/run` in 771 s wall on 8 cores, and its sign-off of the LNA and the five leaves took 737 s wall and 66 CPU-minutes (3933 s user, 43 s system), so a 2-core machine, which was not tried, would need roughly 35 minutes. No bench takes more than about 2 minutes a corner.
 
 Runs recorded outside CI, in Crossings and mismatch and in the design review:
 
@@ -122,6 +124,7 @@ Runs recorded outside CI, in Crossings and mismatch and in the design review:
     make open-pins     # PD and GAIN left undriven
     make layout-png    # layout pictures in doc/
     make two-tone      # the model's two-tone on the extracted transistors, tt, low gain
+    make compression   # compression of both ranges and the high-gain two-tone on the extracted transistors, tt
     make grounded-antenna  # sp and power at tt behind a 22 nH shunt coil at RFIN
     make kick-wiring   # the kick with 0.3 nH of CG gate wiring, tt and ss_cold
 
@@ -136,10 +139,11 @@ Each fault is a patch that the sign-off applies to a copy of the project, and th
 
 | Patch | Slip | Caught by |
 |---|---|---|
-| tests/faults/gsw_on_pd.patch | the gain switch wired to PD at the core level | spec:gain_step in signoff/lna.toml (a step of 3.5 to 3.7 dB) |
-| tests/faults/cs_load_length.patch | RD2 drawn 1.6 um long in the schematic and the layout alike | not caught on this revision, and listed in signoff/pending. It moves the model's low-gain IIP3 at tt from -2.67 to -4.70 dBm, which still meets spec:iip3_lg's -5 dBm since the interstage was retuned on the drawn coils (-5.31 dBm on the revision before). |
+| tests/faults/gsw_on_pd.patch | the gain switch wired to PD at the core level | spec:gain_step in signoff/lna.toml. The shunt then stays closed in both ranges and only the mirror's step is left, 7.93 dB at tt and 7.72 to 8.02 dB over the corners, so the catch at tt is by 0.07 dB. |
+| tests/faults/cs_load_length.patch | RD2 drawn 1.6 um long in the schematic and the layout alike | not caught on this revision, and listed in signoff/pending. Both ranges gain about 1.8 dB, and the model's low-gain IIP3 at tt rises from -3.20 to -1.76 dBm with the lighter shunt and the lower CS current of the low-gain range, so spec:iip3_lg still passes (-5.31 dBm on the revision before the coils were drawn). |
+| tests/faults/cs_low_units.patch | the CS mirror's always-on part drawn with 14 units in place of 18, in the schematic and the layout alike | spec:iip3_lg in signoff/lna.toml. The model's low-gain IIP3 at tt falls from -3.20 to -6.58 dBm. |
 | tests/faults/gsw_gate_via.patch | a missing via on the switch gate | lvs in signoff/lna_gsw.toml |
-| tests/faults/cg_gate_damping.patch | the bypass and the bias feed swapped at the two ends of the CG gate resistor, in the schematic and the layout alike, which leaves the gate loop undamped | spec:mu_hg_gate in signoff/lna.toml (mu -1.16 at 46.9 GHz at tt, -1.15 at ss_cold and -1.18 at ff_cold in the faults of the sign-off run; at ss_hot it stays at 1.006). The kick bench is not run on it, because the oscillating core forces ngspice into small steps for many minutes a corner. |
+| tests/faults/cg_gate_damping.patch | the bypass and the bias feed swapped at the two ends of the CG gate resistor, in the schematic and the layout alike, which leaves the gate loop undamped | spec:mu_hg_gate in signoff/lna.toml (mu -1.15 at 48.5 GHz at tt, -1.15 at ss_cold and -1.17 at ff_cold in the faults of the sign-off run; at ss_hot it stays at 1.006). The kick bench is not run on it, because the oscillating core forces ngspice into small steps for many minutes a corner. |
 
 ## Ports
 
@@ -153,7 +157,7 @@ Each fault is a patch that the sign-off applies to a copy of the project, and th
 | GAIN | input | CMOS, static | 1 selects the high-gain range, 0 the low-gain range; pulled to 1 by about 1 uA |
 | PD | input | CMOS, static | 1 powers the IP down; pulled to 1 by about 1 uA. PD ties IREF to VSS, so the system must turn the 100 uA reference off with it. |
 
-After PD is released, the CG current reaches 95 % of its final value in 126 ns and the CS current in 256 ns at tt, and the CS current takes up to 314 ns at ss_cold (power bench, wake_cg_ns and wake_cs_ns, from the coil currents). The power and headroom benches therefore read the IP 370 to 400 ns after the release. The function bench starts its tone at 300 ns and reads it from 330 to 350 ns, and its gain_drift_db, the change between two 10 ns windows, stays under 0.02 dB at every corner. Its transient runs the wake-up at the steps that accuracy alone sets, stops 10 ns before the tone and resumes with steps capped at 10 ps. It takes about 2 minutes a corner, against 7 to 8 minutes with the 10 ps cap from the start, and the gain of both agrees within 0.002 dB at every corner (runs of the function bench on this revision and on the one before).
+After PD is released, the CG current reaches 95 % of its final value in 140 ns and the CS current in 267 ns at tt, and the CS current takes up to 356 ns at ss_cold (power bench, wake_cg_ns and wake_cs_ns, from the coil currents). The power and headroom benches therefore read the IP 370 to 400 ns after the release. The function bench starts its tone at 300 ns and reads it from 330 to 350 ns, and its gain_drift_db, the change between two 10 ns windows, stays under 0.02 dB at tt, ss_hot and ff_cold and reads 0.064 dB at ss_cold, where the CS current is still settling. Its transient runs the wake-up at the steps that accuracy alone sets, stops 10 ns before the tone and resumes with steps capped at 10 ps. It takes about 2 minutes a corner, against 7 to 8 minutes with the 10 ps cap from the start, and the gain of both agrees within 0.002 dB at every corner (runs of the function bench on this revision and on the one before).
 
 ## Tools
 
