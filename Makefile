@@ -58,7 +58,7 @@ doc/layout_%.png: build/gds/%.gds layout/render.py
 doc/layout_lna_ld1.png: build/gds/coils/lna_ld1.gds layout/render.py
 	$(KLAYOUT_PYTHON) layout/render.py $< $@
 
-test: netlists
+test: netlists model
 	$(PYTHON) -m pytest -q tests
 
 # whole sign-off: the open items first, each verdict the last line of its
