@@ -115,7 +115,7 @@ The whole test, which netlists the schematics, draws the five leaves, runs the p
 
     make check
 
-`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. On this revision each leaf ends SIGNOFF PASS and the LNA ends SIGNOFF OPEN, because the planted fault cs_load_length is not caught (Planted faults) and is listed in signoff/pending. The planted fault cs_low_units is caught by the model's IIP3 row, so a circuit fault that moves a figure of the model is caught. The list also holds the two missed stretch S11 rows, which gate nothing, and the noise figure of one crossing outside the locked corners. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. `make check` prints the wall time and the CPU time (user plus system) of the sign-off after the last verdict, and `.ci/run` prints its own wall time. For this revision a clean clone with an empty HOME ran `.ci/run` in 771 s wall on 8 cores, and its sign-off of the LNA and the five leaves took 737 s wall and 66 CPU-minutes (3933 s user, 43 s system), so a 2-core machine, which was not tried, would need roughly 35 minutes. No bench takes more than about 2 minutes a corner.
+`make check` needs the `signoff` command of this machine, which is the project's sign-off. Only a last line of SIGNOFF PASS is signed off. On this revision each leaf ends SIGNOFF PASS and the LNA ends SIGNOFF OPEN, because the planted fault cs_load_length is not caught (Planted faults) and is listed in signoff/pending. The planted fault cs_low_units is caught by the model's IIP3 row, so a circuit fault that moves a figure of the model is caught. The list also holds the two missed stretch S11 rows, which gate nothing, and the noise figure of one crossing outside the locked corners. SIGNOFF OPEN means that everything that failed is listed in signoff/pending, which `make check` prints before the run. `make check` prints the wall time and the CPU time (user plus system) of the sign-off after the last verdict, and `.ci/run` prints its own wall time. A clean clone of ef75515 with an empty HOME ran `.ci/run` in 506 s wall on 8 cores, and its sign-off of the LNA and the five leaves took 471 s wall and 47 CPU-minutes (2782 s user, 48 s system), so a 2-core machine, which was not tried, would need roughly 25 minutes. No bench takes more than about 2 minutes a corner.
 
 Runs recorded outside CI, in Crossings and mismatch and in the design review:
 
