@@ -41,7 +41,7 @@ Ports
    * - VSS
      - ground
      - 0 V
-     - substrate and signal ground
+     - substrate and signal ground, and the return of both ports
    * - IREF
      - input
      - 0.40 to 0.48 V
@@ -70,11 +70,11 @@ Operating conditions
    * - Reference current
      - 100 uA into IREF
    * - Source and load
-     - 50 ohm at RFIN and RFOUT, the source DC-coupled or DC-grounded. The match is made for a port at RFIN with no bond wire (section Bond wire).
+     - 50 ohm at RFIN and RFOUT, both returned to VSS (section What the board and the pad ring must supply), the source DC-coupled or DC-grounded. The match is made for a port at RFIN with no bond wire (section Bond wire).
    * - Wake-up after PD is released
-     - CG current within 5 % after 140 ns and CS current after 267 ns at tt, at most 356 ns (ss_cold)
+     - CG current within 5 % after 140 ns and CS current after 267 ns at tt (power bench). At ss_cold the CS current is still rising 400 ns after the release, so the wake-up there takes longer than 400 ns.
    * - Supply current in power-down
-     - 6.2 to 8.2 uA with the reference off. PD ties IREF to VSS, so the system must turn the 100 uA reference off with PD. A reference left on keeps its 100 uA flowing into IREF.
+     - Not stated. The power bench holds PD from the supply ramp and reads 6.2 to 8.3 uA from 130 to 150 ns after the supply is switched on, while the current is still falling, so the settled current is lower. PD ties IREF to VSS, so the system must turn the 100 uA reference off with PD. A reference left on keeps its 100 uA flowing into IREF.
 
 The figures are judged at four corners: tt (1.2 V, 27 C, typical passives), ss_hot (1.08 V, 85 C, worst-case passives), ss_cold (1.08 V, -20 C, worst-case passives) and ff_cold (1.32 V, -20 C, best-case passives).
 
@@ -151,7 +151,7 @@ Unless a row says otherwise, every figure below is taken from the extracted layo
      - -3.2
      - -2.1 to -2.6 at the other corners, outside the limit's condition
      - not run
-     - model
+     - model. The extracted transistors read -6.75 at tt, under the limit (section Linearity), listed in signoff/pending.
    * - Model against transistors, S21 at 6 GHz, worse range (dB)
      - at most 1
      - 0.12
@@ -513,12 +513,15 @@ What the board and the pad ring must supply
    * - GAIN and PD
      - CMOS levels through 1 kohm
      - the system. A pin left open reads 1.
+   * - VSS
+     - one node with the grounds of the RFIN source and the RFOUT load
+     - the chip and the board. The rows hold only with no inductance shared between VSS and the grounds of both ports. With both ports on the board and VSS behind a package ground, the high-gain range loses its input match and K falls under 1.
    * - RFIN
-     - 50 ohm with 30 fF of routing, the kit's 2 kV diodes and the 10 pF DC block inside the core. S11 and the noise figure behind 0.5 and 1 nH of bond wire with a 50 fF pad are in section Bond wire.
+     - 50 ohm with 30 fF of routing, returned to VSS, the kit's 2 kV diodes and the 10 pF DC block inside the core. S11 and the noise figure behind 0.5 and 1 nH of bond wire with a 50 fF pad are in section Bond wire.
      - the board. With 1 nH of wire it must add 0.35 pF across the port.
    * - RFOUT
-     - 50 ohm with 30 fF, AC-coupled inside the core
-     - the board
+     - 50 ohm with 30 fF, AC-coupled inside the core, returned to VSS
+     - the board, or a next stage on the same die
    * - ESD on VDD, VSS, RFOUT, IREF, GAIN and PD
      - none
      - the pad ring. No bench carries its clamps or their capacitance, which adds to the 30 fF at RFOUT.

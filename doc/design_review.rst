@@ -200,7 +200,7 @@ The revision with both tanks at one centre, coils with a drawn coil's DC resista
    * - 29
      - The power-down current left out the 100 uA reference, which keeps flowing into IREF while PD ties it to VSS.
      - low
-     - The datasheet's power-down row says that the system must turn the reference off with PD, and gives the current with it left on.
+     - The datasheet's power-down row says that the system must turn the reference off with PD.
      - the datasheet's power-down row
    * - 30
      - The model drifts from the transistors away from 6 GHz. Over 3.1 to 8.0 GHz its high-gain S21 was off by up to 6.2 dB and its S11 by up to 9.8 dB at tt, and the low-gain S21 by up to 3.0 dB, against 0.57 dB at 6 GHz.
@@ -212,6 +212,11 @@ The revision with both tanks at one centre, coils with a drawn coil's DC resista
      - medium
      - Partly repaired. The sp bench prints the ripple over the band and within channels 1, 2, 5 and 9 from a 20 MHz sweep. The larger Ls2 took the band ripple at tt to 5.15 dB (16.4 to 21.5 dB), and within the channels it is 1.94, 2.07, 0.47 and 2.70 dB. Three attempts are in the design failure notes. Moving the tanks up by 5 % flattened channels 1 and 9 but left the gain step at ss_hot 0.75 dB above its floor.
      - figures of the sp bench at every corner
+   * - 32
+     - The datasheet and README misstated the ss_cold wake-up, power-down current and transistors' low-gain IIP3, and did not say that the match and stability rows assume both ports returned to VSS.
+     - medium
+     - Stated as run.
+     - the datasheet and README
 
 Recorded runs
 -------------

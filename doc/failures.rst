@@ -42,7 +42,7 @@ The cause was the device model's gate resistance, described in the next note. Wr
 Bias wake-up slower than the first power window
 -----------------------------------------------
 
-The power bench first averaged the supply current from 100 to 120 ns after power-down release, and read 1.1 mA where about 13 mA flows once settled. In the first cut the CS current reached 95 % of its final value 270 ns after the release and the CG current after 135 ns (power bench at tt). The 5 pF CG-gate bypass charges from the mirror, and the CS gate follows VBCS through the 39 kohm gate feed and the interstage capacitance. The power and function benches measure at least 330 ns after the release. The power bench now prints both wake-up times at every corner, and the README states them.
+The power bench first averaged the supply current from 100 to 120 ns after power-down release, and read 1.1 mA where about 13 mA flows once settled. In the first cut the CS current reached 95 % of its final value 270 ns after the release and the CG current after 135 ns (power bench at tt). The 5 pF CG-gate bypass charges from the mirror, and the CS gate follows VBCS through the 39 kohm gate feed and the interstage capacitance. The power and function benches measure at least 320 ns after the release. The power bench now prints both wake-up times at every corner, and the README states them at tt.
 
 
 CG mirror headroom with the coil drop

@@ -16,7 +16,8 @@ MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
 # Under this drain current a device is an open switch, an idle inverter or a dummy
 CONDUCTING_A = 0.2e-6
 
-# Settled operating point, well after the 95 % wake-up of the CS current
+# 370 ns after the PD release: past the CS current's 95 % wake-up at tt, but
+# at ss_cold the CS current is still rising then
 SETTLE_NS = 520
 
 DECK = """\

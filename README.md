@@ -29,7 +29,7 @@ The datasheet, doc/datasheet.rst, states every figure with its source, the plots
 | \|delta\| maximum, 0.1 to 30 GHz, high / low gain | below 1 | 0.980 / 0.980 | 0.973 / 0.973 | 0.978 / 0.978 | 0.986 / 0.986 | met |
 | Supply power, high gain (mW) | at most 17 at tt | 14.5 | 11.9 | 11.1 | 17.4 | met (tt only) |
 | Transient gain at 6 GHz after PD release (dB) | at least 10 | 17.1 | 14.9 | 16.9 | 18.5 | met |
-| IIP3 at 6 GHz, low gain, model (dBm) | at least -5 at tt | -3.2 | -2.1 | -2.4 | -2.6 | met (tt only) |
+| IIP3 at 6 GHz, low gain, model (dBm) | at least -5 at tt | -3.2 | -2.1 | -2.4 | -2.6 | met on the model, missed on the transistors (listed) |
 | Model against transistors, S21 at 6 GHz (dB) | at most 1 | 0.12 | 0.20 | 0.20 | 0.09 | met |
 | Model against transistors, S21 over 3.1 to 8.0 GHz (dB) | at most 0.5 | 0.30 | 0.41 | 0.41 | 0.45 | met |
 | IREF pin voltage (V) | at most 0.85 | 0.43 | 0.47 | 0.48 | 0.40 | met |
@@ -74,11 +74,11 @@ Other figures of the same run:
 | CS current, in Ls2 (mA) | 3.79 | 3.35 | 2.83 | 4.23 |
 | Follower and bias current, the rest (mA) | 3.99 | 3.69 | 3.56 | 4.25 |
 | M1 source DC level, behind the DC block (mV) | 19 | 21 | 14 | 17 |
-| Supply current in power-down, reference off (uA) | 7.6 | 8.3 | 7.9 | 6.2 |
+| Supply current with PD held, 130 to 150 ns after the supply is switched on, still falling (uA) | 7.6 | 8.3 | 7.9 | 6.2 |
 
 The low-gain range covers UWB channels 2, 5 and 9. Most of its step is in the CS mirror (18 of 104 units stay on), and the rppd shunt at X is light enough to keep the two conjugate-match peaks apart, so the step stays at 8.4 to 11.2 dB at the three channel centres over the corners. It grows to 13 to 15 dB at 3.1 GHz, below channel 1. The datasheet's section For system designers gives the gain, noise figure, group delay and match of both ranges on each channel. The supply power of 17.4 mW at ff_cold is at 1.32 V, and the limit applies at 1.2 V and tt.
 
-The IIP3 row is judged on the Verilog-A model (models/lna.va), whose parameters the model bench fits at each corner from simulations of the extracted blocks. Its two-tone at tt reads -3.2 dBm. The same two-tone on the extracted transistors (`make two-tone`) read -2.5 dBm on the revision before the gain step was reworked, and has not been run on this one. The limit applies at tt only, and the model reads -2.1 to -2.6 dBm at the other corners. The bench fits the model over 3.1 to 8.0 GHz, and at every corner its S21 stays within 0.45 dB of the transistors' over the band in both ranges, a project row (datasheet, section The model).
+The IIP3 row is judged on the Verilog-A model (models/lna.va), whose parameters the model bench fits at each corner from simulations of the extracted blocks. Its two-tone at tt reads -3.2 dBm. The same two-tone on the extracted transistors (`make two-tone`) reads -6.75 dBm on this revision, under the specification's -5 dBm, and is listed in signoff/pending. The limit applies at tt only, and the model reads -2.1 to -2.6 dBm at the other corners. The bench fits the model over 3.1 to 8.0 GHz, and at every corner its S21 stays within 0.45 dB of the transistors' over the band in both ranges, a project row (datasheet, section The model).
 
 ### Coils, input and gate damping
 
@@ -150,14 +150,14 @@ Each fault is a patch that the sign-off applies to a copy of the project, and th
 | Port | Direction | Level | Function |
 |---|---|---|---|
 | RFIN | input | DC-blocked | 50 ohm antenna port, with the kit's 2 kV ESD diodes on the pad and a 10 pF DC block behind them inside the core. The antenna may be DC-grounded (a shorted monopole, a balun or an ESD shunt coil). The match is made with no bond wire. |
-| RFOUT | output | AC-coupled | 50 ohm output port |
+| RFOUT | output | AC-coupled | 50 ohm output port, its load returned to VSS |
 | VDD | supply | 1.08 to 1.32 V | The only supply |
-| VSS | ground | 0 V | Substrate and signal ground |
+| VSS | ground | 0 V | Substrate and signal ground, and the return of both ports. The match and stability rows hold only with no inductance shared between VSS and the grounds of both ports (datasheet, section What the board and the pad ring must supply). |
 | IREF | input | one Vgs, about 0.43 V at tt | 100 uA reference current pushed into the pin |
 | GAIN | input | CMOS, static | 1 selects the high-gain range, 0 the low-gain range; pulled to 1 by about 1 uA |
 | PD | input | CMOS, static | 1 powers the IP down; pulled to 1 by about 1 uA. PD ties IREF to VSS, so the system must turn the 100 uA reference off with it. |
 
-After PD is released, the CG current reaches 95 % of its final value in 140 ns and the CS current in 267 ns at tt, and the CS current takes up to 356 ns at ss_cold (power bench, wake_cg_ns and wake_cs_ns, from the coil currents). The power and headroom benches therefore read the IP 370 to 400 ns after the release. The function bench starts its tone at 300 ns and reads it from 330 to 350 ns, and its gain_drift_db, the change between two 10 ns windows, stays under 0.02 dB at tt, ss_hot and ff_cold and reads 0.064 dB at ss_cold, where the CS current is still settling. Its transient runs the wake-up at the steps that accuracy alone sets, stops 10 ns before the tone and resumes with steps capped at 10 ps. It takes about 2 minutes a corner, against 7 to 8 minutes with the 10 ps cap from the start, and the gain of both agrees within 0.002 dB at every corner (runs of the function bench on this revision and on the one before).
+After PD is released, the CG current reaches 95 % of its final value in 140 ns and the CS current in 267 ns at tt (power bench, wake_cg_ns and wake_cs_ns, from the coil currents). At ss_cold the CS current is still rising 400 ns after the release, so the wake-up there takes longer than 400 ns, and the bench's wake_cs_ns, taken against its own reading 380 to 400 ns after the release, is not a wake-up time there. The power and headroom benches read the IP 370 to 400 ns after the release and the function bench 320 to 340 ns after it, so all three read the ss_cold column before the CS current has settled. The function bench starts its tone at 300 ns and reads it from 330 to 350 ns, and its gain_drift_db, the change between two 10 ns windows, stays under 0.02 dB at tt, ss_hot and ff_cold and reads 0.064 dB at ss_cold, where the CS current is still settling. Its transient runs the wake-up at the steps that accuracy alone sets, stops 10 ns before the tone and resumes with steps capped at 10 ps. It takes about 2 minutes a corner, against 7 to 8 minutes with the 10 ps cap from the start, and the gain of both agrees within 0.002 dB at every corner (runs of the function bench on this revision and on the one before).
 
 ## Tools
 
