@@ -217,6 +217,11 @@ The revision with both tanks at one centre, coils with a drawn coil's DC resista
      - medium
      - Stated as run.
      - the datasheet and README
+   * - 33
+     - In lna_sf the follower sink's gate bar ran 0.185 to 0.21 um beside a Metal1 line 1.79 um wide, under M1.e's 0.22 um. The installed KLayout deck did not flag it.
+     - low
+     - The wide line is gone. The ring side stays 0.16 um wide and Via1 ties each source strip to it.
+     - nothing in CI: the sign-off's DRC runs that deck, which passed the old drawing too
 
 Recorded runs
 -------------

@@ -224,6 +224,11 @@ Corner parameters in the command benches
 
 The tank, headroom and model benches write their own decks, which included the corner's header before the netlists. ngspice keeps the last .param of a name, so the defaults of models/coils.lib overrode a corner's coil_rdc_scale or coil_cap_scale. A tank run with coil_cap_scale = 1.3 gave exactly the nominal figures, and the headroom rows of the earlier coil-resistance crossings ran on the nominal coils. The header now comes last in each of these decks.
 
+Wide Metal1 beside the follower sink's gate bar
+-----------------------------------------------
+
+In lna_sf a Metal1 bus 1.79 um wide took M4's sources down to the VSS pin and merged with the lower side of M4's guard ring. The gate bar above it runs 41.8 um along the ring at 0.185 to 0.21 um, which the kit's rule M1.e forbids beside a line wider than 0.3 um (0.22 um). The installed KLayout deck passed the cell, because the via pads notch the gate bar's edge into runs shorter than 1 um. The ring side is now left as the generator draws it, 0.16 um wide and 0.21 um at the via pads, and each source strip is tied to it by Via1 where it crosses it. The change reads the same sf_gain, -7.35 dB at ss_cold, in the leaf's own sign-off run.
+
 Where the circuit differs from the architecture
 -----------------------------------------------
 

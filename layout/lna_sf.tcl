@@ -53,11 +53,16 @@ pin VBSF metal3 $vbsf_left -1.55 [expr {$vbsf_left + 1.0}] -0.55
 pin VDD metal2 [expr {[lindex $m3_drains 0] - $strip_half}] [expr {$m3_y + 2.3}] \
     [expr {[lindex $m3_drains end] + $strip_half}] [expr {$m3_y + 4.3}]
 
-# M4's sources land on a VSS bus tied down to the widened lower ring side
+# M4's sources land on a VSS bus over the pin, and each is tied to the lower
+# ring side by Via1 where it crosses it. The ring stays a line under 0.3 um
+# wide, because a wider one would need 0.22 um from the gate bar (M1.e),
+# which sits 0.185 to 0.21 um from it.
 set m4_ring [expr {$m4_fingers / 2.0 * $m4_pitch + 0.59}]
 set vss_left [expr {[lindex $m4_sources 0] - $strip_half}]
 set vss_right [expr {[lindex $m4_sources end] + $strip_half}]
-rect metal1 [expr {-$m4_ring}] -3.3 $m4_ring -1.51
+foreach x $m4_sources {
+    via1 [expr {$x - 0.1}] -1.69 [expr {$x + 0.1}] -1.49
+}
 rect metal2 $vss_left -3.3 $vss_right -2.3
 via1 [expr {$vss_left + 0.1}] -3.2 [expr {$vss_right - 0.1}] -2.4
 
